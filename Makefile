@@ -1,0 +1,40 @@
+# HOUMZ: linear differential driver for a travelling-wave silicon MZM, IHP SG13G2.
+#   make          the main job: the whole driver at 28 GBd PRBS7 PAM4, typical corner, with an eye plot
+#   make test     what CI runs: the module's tests, the generated files' checks, and signoff run
+# signoff (the project's sign-off command) and ngspice must be on PATH; .ci/run installs the rest.
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all pam4 test pytest generated signoff stimulus clean
+
+all: pam4
+
+pam4:
+	signoff sim signoff/houmz.toml pam4 --corner tt
+	$(PYTHON) python/houmz_plot.py eye build/signoff/houmz.sim.pam4/spec/pam4/tt/pam4_24.txt \
+	    tests/cases/prbs7_pam4.json build/eye_tt.png
+
+test: pytest generated signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# generated files must equal what their generators write now
+generated:
+	$(PYTHON) benches/gen_vce.py --check
+
+benches/vce.sp: benches/gen_vce.py $(wildcard cells/*.spice)
+	$(PYTHON) benches/gen_vce.py
+
+stimulus:
+	$(PYTHON) tests/cases/gen_prbs7_pam4.py
+
+# every configuration in signoff/, whole; only SIGNOFF PASS is signed off, SIGNOFF OPEN lists
+# what stands in signoff/pending, and anything else fails
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+clean:
+	rm -rf build spec

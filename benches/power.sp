@@ -1,0 +1,25 @@
+HOUMZ power: supply power of both rails, average over a PAM4 transient at full swing
+* The input amplitude comes from the gain at 100 MHz (2.4 Vppd target); the average is taken
+* over the PRBS7 part of the pattern, after the operating point and the lead-in.
+.param amp=1 vgcv={vdd}
+.include cells/houmz_top.spice
+.include benches/houmz_fixture.inc
+.include tests/cases/prbs7_pam4_pwl.inc
+.control
+set num_threads=1
+save tp tn vcc vcco VCC#branch VCCO#branch
+op
+let pop = -(v(vcc)*i(VCC) + v(vcco)*i(VCCO))*1000
+echo "op_power_mw_info $&pop"
+ac lin 1 1e8 1e8
+let g = mag(v(tp)-v(tn))/0.5
+let a = 2.4/g
+let ah = a/2
+set amph = "$&ah"
+alter esp gain = $amph
+alter esn gain = -$amph
+tran 1p 3n
+let p = -(v(vcc)*i(VCC) + v(vcco)*i(VCCO))*1000
+meas tran total_mw avg p from=1n to=3n
+.endc
+.end

@@ -1,0 +1,119 @@
+* houmz_out: breakdown-voltage-multiplier output stage of HOUMZ (VCCO domain, the drawn core).
+* Three npn13G2 stacked a side share the 2.4 Vppd swing. Each upper base (b2x, b3x) is driven by
+* an auxiliary pair stacked to the height of the base it drives (DR1); its load resistor hangs
+* from a ladder tap (t2, t3) and its collector capacitor C_D delays it to arrive in step with
+* the main path. Split tails, resistively degenerated, mirrored from ib (DR8: BIAS feeds ib only
+* while VCCO is up). Back-termination Rbt from op/on to lp/ln (the coil L2 sits in the top).
+* Side a: bottom base in, output op. Side b: bottom base ip, output on (op is in phase with ip).
+* DC plan at tt: bottom emitters 0.70 V (held by the CM loop through ecm), c1 1.63 V,
+* b2 2.51 V, c2 2.56 V, b3 3.44 V, outputs VCCO - 1.5 V; about 0.93 V a device.
+* Ports: ip in op on lp ln ecm ib vcco gnd
+.subckt houmz_out ip in op on lp ln ecm ib vcco gnd
+
+* ---- main stacks: 30 mA a side, peaks of 54 mA; 30 stripes keep the peak at 1.8 mA a stripe,
+*      under the knee (ikf 2.25 mA a stripe) and the card's 3 mA a stripe
+XQ1A c1a in  ea  gnd npn13G2 Nx=10 m=3
+XQ2A c2a b2a c1a gnd npn13G2 Nx=10 m=3
+XQ3A op  b3a c2a gnd npn13G2 Nx=10 m=3
+XQ1B c1b ip  eb  gnd npn13G2 Nx=10 m=3
+XQ2B c2b b2b c1b gnd npn13G2 Nx=10 m=3
+XQ3B on  b3b c2b gnd npn13G2 Nx=10 m=3
+
+* ---- back-termination: 50 ohm, 25 um wide for 30 mA DC (rppd 1.2 mA/um); 2 x 1.4 ohm heads in the 50
+XRBTA op lp gnd rppd w=25u l=4.54u
+XRBTB on ln gnd rppd w=25u l=4.54u
+
+* ---- emitter degeneration between the split tails: 7.6 ohm sets +13 dB into 25 ohm a side
+*      (25 / (3.8 + 1/gm + re)); 40 um wide for the +-24 mA signal current
+XRE ea eb gnd rppd w=40u l=0.9u
+
+* ---- bottom-emitter common mode for the CM loop: two equal 1 kohm taps, 2 um wide
+XREA ea ecm gnd rppd w=2u l=7.4u
+XREB eb ecm gnd rppd w=2u l=7.4u
+
+* ---- tails: 30 mA each at 1.5 mA a stripe, 0.13 V across the emitter resistor (4.33 ohm)
+XQTA ea tb eta gnd npn13G2 Nx=10 m=2
+XQTB eb tb etb gnd npn13G2 Nx=10 m=2
+XRTA eta gnd gnd rppd w=60u l=0.73u
+XRTB etb gnd gnd rppd w=60u l=0.73u
+
+* ---- reference: ib (100 uA from BIAS) on a diode with a beta helper (the tails draw 0.3 mA of base
+*      current); the helper's collector hangs from t2, so the tails carry current only while VCCO
+*      is up (DR8); 2.6 kohm and 4.33 ohm set 30 mA from 100 uA across the density step (out_dc)
+XQR cr tb er gnd npn13G2 Nx=1
+XRR er gnd gnd rppd w=1u l=9.79u
+* 5 kohm: 0.5 V off the reference's collector, whose VCE would be two VBE (1.7 V) without it
+XRRC ib cr gnd rppd w=1u l=19.1u
+XQH ch ib tb gnd npn13G2 Nx=1
+* 1.5 kohm: the helper's 0.6-0.8 mA (2 kohm pull-down plus the tails' base current) drops about
+*      1 V, so its VCE stays near 0.7-0.9 V at every corner (1.77 V at ff_cold with 0.3 mA)
+XRH t2 ch gnd rppd w=1u l=5.4u
+XRPD tb gnd gnd rppd w=1u l=7.4u
+
+* ---- auxiliary path to the middle bases: gain 0.16 of the main path (equal shares, k = 0.22)
+*      1.5 mA a side (Nx=1 at the main stack's density); 244 ohm between the emitters
+XQX1A xa in  exa gnd npn13G2 Nx=2
+XQX1B xb ip  exb gnd npn13G2 Nx=2
+XRXE exa exb gnd rppd w=2u l=0.86u
+XQX2A b2a b2m xa gnd npn13G2 Nx=2
+XQX2B b2b b2m xb gnd npn13G2 Nx=2
+XRX2A t2 b2a gnd rppd w=4u l=1.27u
+XRX2B t2 b2b gnd rppd w=4u l=1.27u
+XQTXA exa tb etxa gnd npn13G2 Nx=2
+XQTXB exb tb etxb gnd npn13G2 Nx=2
+XRTXA etxa gnd gnd rppd w=6u l=0.73u
+XRTXB etxb gnd gnd rppd w=6u l=0.73u
+
+* ---- auxiliary path to the top bases: gain 0.58 of the main path; 6 mA a side (Nx=4),
+*      51 ohm between the emitters, 80 ohm loads; two cascodes reach the top base's height
+XQY1A ya1 in  eya gnd npn13G2 Nx=5
+XQY1B yb1 ip  eyb gnd npn13G2 Nx=5
+XRYE eya eyb gnd rppd w=6u l=0.61u
+XQY2A ya2 b2m ya1 gnd npn13G2 Nx=5
+XQY2B yb2 b2m yb1 gnd npn13G2 Nx=5
+XQY3A b3a b3m ya2 gnd npn13G2 Nx=5
+XQY3B b3b b3m yb2 gnd npn13G2 Nx=5
+XRY3A t3 b3a gnd rppd w=6u l=1.6u
+XRY3B t3 b3b gnd rppd w=6u l=1.6u
+XQTYA eya tb etya gnd npn13G2 Nx=5
+XQTYB eyb tb etyb gnd npn13G2 Nx=5
+XRTYA etya gnd gnd rppd w=15u l=0.73u
+XRTYB etyb gnd gnd rppd w=15u l=0.73u
+
+* ---- common modes of the upper bases, for the auxiliary cascodes' bases
+XRB2A b2a b2m gnd rppd w=1u l=3.6u
+XRB2B b2b b2m gnd rppd w=1u l=3.6u
+XRB3A b3a b3m gnd rppd w=1u l=3.6u
+XRB3B b3b b3m gnd rppd w=1u l=3.6u
+XCB2M b2m gnd cap_cmim w=20u l=20u
+XCB3M b3m gnd cap_cmim w=20u l=20u
+
+* ---- taps. t3 hangs from VCCO (it moves with VCCO as the outputs do, so the top device's VCE
+*      stays put) and feeds the top-base loads (15 mA). t2 is a follower (QF2) whose base sits
+*      half-way between VCCO and a three-VBE reference (QD1-QD3), so a change of VCCO splits
+*      between the bottom and middle devices instead of landing on the bottom one alone
+*      (docs/notes/out-ladder-vcco.md); t2 feeds the middle-base loads (6 mA) and the helper.
+XRLT vcco t3 gnd rppd w=30u l=4.45u
+XRD1 vcco n2 gnd rppd w=1u l=12.4u
+XRD2 n2 xd gnd rppd w=1u l=12.2u
+XQD3 xd xd xd2 gnd npn13G2 Nx=1
+XQD2 xd2 xd2 xd1 gnd npn13G2 Nx=1
+XQD1 xd1 xd1 gnd gnd npn13G2 Nx=1
+* follower: 7 mA at 1.75 mA a stripe (Nx=4); its collector hangs from t3 through 50 ohm (0.35 V),
+*      so VCE = t3 - t2 - 0.35 V, about 0.9 V (1.50 V at ff_hot, VCCO 5.25 V, straight from t3)
+XQF2 cf2 n2 t2 gnd npn13G2 Nx=4
+XRCF2 t3 cf2 gnd rppd w=8u l=1.27u
+XCN2 n2 gnd cap_cmim w=20u l=20u
+* 2.8 kohm keeps the follower on (1 mA) whatever the loads draw
+XRLB t2 gnd gnd rppd w=2u l=21.3u
+XCT3 t3 gnd cap_cmim w=30u l=30u
+XCT2 t2 gnd cap_cmim w=30u l=30u
+* ---- C_D: collector capacitors that delay the auxiliary paths to arrive in step with the outputs.
+*      150 fF on the middle bases brings b2/out to 0.22-0.23 within 1 deg from 1 to 14 GHz (out_dc, tt);
+*      the top bases' own load is already slow, so theirs is the smallest useful plate (37 fF)
+XCD2A b2a gnd cap_cmim w=10u l=10u
+XCD2B b2b gnd cap_cmim w=10u l=10u
+XCD3A b3a gnd cap_cmim w=5u l=5u
+XCD3B b3b gnd cap_cmim w=5u l=5u
+
+.ends houmz_out

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Writes the README's table of results from a signoff run's spec/values.csv.
+
+    python3 python/results_table.py RUN_FOLDER RUN_NAME [--readme README.md]
+
+RUN_FOLDER is the run's output folder (build/signoff/houmz after `signoff run
+signoff/houmz.toml`); RUN_NAME names that run in the table's caption. Each row of the locked
+limits file and of signoff/houmz.toml gets its limit, its worst value over every corner and sample with
+where it fell, whether it is met, and the netlist it was measured on. The table goes
+between the README's 'results:begin' and 'results:end' markers; a row with no value is written
+as not measured; a value that is not a number or a missing marker fails (nothing is written).
+"""
+import argparse
+import csv
+import os
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
+
+
+def rows_of(config):
+    with open(os.path.join(ROOT, config), "rb") as f:
+        data = tomllib.load(f)
+    rows = []
+    if "include" in data:
+        rows += rows_of(data["include"])
+    return rows + data.get("spec", [])
+
+
+def table(run_folder, run_name):
+    values = {}
+    with open(os.path.join(run_folder, "spec", "values.csv")) as f:
+        for r in csv.DictReader(f):
+            if r["value"] not in ("", None):
+                values.setdefault(r["row"], []).append((float(r["value"]), r["where"], r["netlist"]))
+    lines = [f"Figures from `{run_name}`; source: the netlist named in each row.", "",
+             "| row | figure | limit | worst value | where | met | source |",
+             "|---|---|---|---|---|---|---|"]
+    for spec in rows_of("signoff/houmz.toml"):
+        name, unit = spec["name"], spec.get("unit", "")
+        limit = " and ".join(f"{'at least' if k == 'min' else 'at most'} {spec[k]:g} {unit}".strip()
+                             for k in ("min", "max") if k in spec)
+        kind = " (stretch)" if spec.get("stretch") else ""
+        found = values.get(name)
+        if not found:
+            lines.append(f"| {name}{kind} | {spec['figure']} | {limit} | not measured | | no | |")
+            continue
+        # the worst value: the least against a minimum, the greatest against a maximum
+        x, where, netlist = (min if "min" in spec else max)(found, key=lambda item: item[0])
+        met = all(("min" not in spec or v >= spec["min"]) and ("max" not in spec or v <= spec["max"])
+                  for v, _, _ in found)
+        lines.append(f"| {name}{kind} | {spec['figure']} | {limit} | {x:.4g} {unit} | {where} | "
+                     f"{'yes' if met else 'no'} | {netlist} |")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("run_folder")
+    parser.add_argument("run_name")
+    parser.add_argument("--readme", default=os.path.join(ROOT, "README.md"))
+    args = parser.parse_args()
+    text = open(args.readme).read()
+    if BEGIN not in text or END not in text:
+        print(f"{args.readme}: no {BEGIN} ... {END} markers", file=sys.stderr)
+        return 1
+    head, rest = text.split(BEGIN, 1)
+    body = table(args.run_folder, args.run_name)
+    with open(args.readme, "w") as f:
+        f.write(head + BEGIN + "\n" + body + "\n" + END + rest.split(END, 1)[1])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,87 @@
+# HOUMZ: 28 GBd PAM4 linear driver for a travelling-wave silicon Mach-Zehnder modulator (IHP SG13G2)
+
+HOUMZ is a linear differential driver that delivers 2.4 Vppd at 28 GBd PAM4 into a
+travelling-wave silicon Mach-Zehnder modulator: a 50 ohm line per side ending in a 100 ohm
+differential termination, the driver's outputs back-terminated in 50 ohm rppd to the output
+rail. A variable-gain front end runs from 3.3 V; the output stage is a breakdown-voltage
+multiplier of three stacked npn13G2 a side on its own 5.0 V rail, whose upper bases are driven
+by auxiliary paths stacked to their own height and delayed by collector capacitors to arrive in
+step with the outputs. A slow offset loop injects its correction behind the input terminations,
+and a slow common-mode loop holds the output stage's bottom emitters at 0.70 V. Every block is a
+hand-written SPICE subcircuit of the kit's devices, simulated in ngspice.
+
+## Block diagram
+
+```
+ VCC 3.3 V                                                     VCCO 5.0 V
+    |                                                              |  L2 200 pH (Q 10)
+ Rt 50 (rppd)        L1 200 pH (Q 10) to VCC                       |  Rbt 50 (rppd)
+inp -+-> IN --------> VGA -------------> BUF --------> OUT ---------+--> outp -- 50 ohm line --+
+inn -+-> followers,   degenerated pair,  followers,    3-high stack,    outn -- 50 ohm line --+-- 100 ohm
+         0.2 V level  triode NMOS on vgc, collector    aux paths to the
+         shift        peaking cap, CM    drop          upper bases (C_D),
+            ^         sinks on cm                      taps t2/t3, split tails
+            |              ^ cm                             | ecm (bottom-emitter common mode)
+            |              +------- CM: slow loop, 0.70 V <-+
+            +---------- DCOC: pre-filter, follower, low-pass, MOS pair, current out <-- outp/outn
+ iref 100 uA --> BIAS: one reference, a 100 uA mirror to each block's ib (OUT's only while VCCO is up)
+```
+
+## Results
+
+Every figure below comes from the whole driver on transistors (schematic netlists; no block is
+drawn yet) in ngspice, measured by the run named above the table. Only `SIGNOFF PASS` is signed
+off; this project's sign-off ends `SIGNOFF OPEN`, and every row or part that is not met or not
+built yet stands in [signoff/pending](signoff/pending) with its reason.
+
+<!-- results:begin -->
+<!-- results:end -->
+
+## Two commands
+
+    make          # the main job: the whole driver at 28 GBd PRBS7 PAM4, typical corner, eye plot in build/eye_tt.png
+    make test     # what CI runs (.ci/run): the module's tests, the generated files' checks, signoff run
+
+`.ci/run` installs the Python packages (numpy, pytest, matplotlib) and checks for ngspice and
+signoff before it runs `make test`; it prints signoff/pending before and after.
+
+## Tools
+
+- **signoff**, the project's sign-off command (on the machine's PATH; `signoff help`). It judges
+  every row of the locked limits over the five corners and mismatch. Its last line is the verdict:
+  only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in
+  signoff/pending.
+- **ngspice** 45 with the IHP SG13G2 models under `$PDK_ROOT` (signoff loads each corner's
+  sections).
+- **Python 3.11** with numpy, pytest and matplotlib: python/houmz_meas.py (RLM, eye, swing,
+  compression, VCE), python/houmz_plot.py (eye plot), python/results_table.py (the table above).
+- Later parts: Verilator and Icarus (the real-number model), KLayout with its Python module
+  (the drawn output stage).
+
+## Bench definitions
+
+Each bench is a plain ngspice deck in benches/ that includes cells/houmz_top.spice and
+benches/houmz_fixture.inc: rails from the corner, 100 uA into iref, 50 ohm sources whose EMF
+sits at the pads' own level, 50 ohm lines (benches/houmz_line.inc, 50 ps) into 100 ohm.
+
+| bench | figures | definition |
+|---|---|---|
+| ac | gain_1g_db, bw_3db_ghz, peaking_db | S21dd = v(tp,tn) over half the differential EMF, at 1 GHz and maximum control (vgc = VCC); bandwidth: first frequency above 1 GHz where S21dd is 3 dB under its 1 GHz value |
+| s11 | s11_max_db | S11dd = 2 v(inp,inn)/EMF - 1, worst from 100 kHz to 15 GHz, maximum control |
+| p1db | swing_p1db_vppd | 1 GHz sine from 0.2 to 2.2 times the amplitude of a linear 2.4 Vppd; twice the differential fundamental where the gain is 1 dB under the smallest input's |
+| vce | vce_peak_v, vce_other_v, hv_vds_max_v | 0-3-0 PAM4 steps at 2.4 Vppd (settled V3 - V0 within 2 %), VCCO 5.25 V: peak VCE of every OUT HBT, of every other HBT, and the largest VDS or VGD of every sg13_hv MOS, each named in the log (benches/gen_vce.py writes the deck from the cells) |
+| pam4, pam4_lo | rlm, eye_ratio | 28 GBd PRBS7 PAM4 at maximum (pam4) and lowest (pam4_lo) control; RLM (IEEE 802.3bs clause 120D.3.1.2) at 2.0 Vppd, eye_ratio (smallest of the three eyes over one third of V3 - V0) at 2.4 Vppd; swing is V3 - V0 at the symbol centres; each amplitude starts from the 100 MHz gain and is corrected from each run's swing until a run is within 1 % (three runs at most); no figure if the last run's swing misses its target by 2 % or the output exceeds 20 mV at t = 0 |
+| loop | pm_deg, ugf_mhz, cm_pm_deg | signed return ratios of the offset loop (worst of lowest and highest control) and of the common-mode loop, broken with 1 GH / 1 F; a positive DC return prints 0 |
+| power | total_mw | average power of both rails over the PRBS7 transient at 2.4 Vppd |
+| offset | vos_out_mv | differential output offset at the operating point under fixed-seed mismatch, loop active, no trim |
+
+## Files
+
+- cells/: one block a file (houmz_in, houmz_vga, houmz_buf, houmz_out, houmz_cm, houmz_dcoc,
+  houmz_bias), the coil model and the top.
+- benches/: the decks above; benches/blocks/: block benches (each block alone with its next
+  stage as load), run one at a time with `signoff sim benches/blocks/blocks.toml BENCH --corner tt`.
+- signoff/: houmz.toml (the configuration), houmz.limits.toml (the locked limits, unchanged),
+  pending (what is open).
+- python/, tests/ (tests/cases/: the PRBS7 PAM4 stimuli and their generator).
+- docs/review.md (the review table), docs/notes/ (each design failure met, its cause and fix).
