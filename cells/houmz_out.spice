@@ -1,12 +1,13 @@
 * houmz_out: breakdown-voltage-multiplier output stage of HOUMZ (VCCO domain, the drawn core).
 * Three npn13G2 stacked a side share the 2.4 Vppd swing. Each upper base (b2x, b3x) is driven by
 * an auxiliary pair stacked to the height of the base it drives (DR1); its load resistor hangs
-* from a ladder tap (t2, t3) and its collector capacitor C_D delays it to arrive in step with
-* the main path. Split tails, resistively degenerated, mirrored from ib (DR8: BIAS feeds ib only
+* from a tap (t2 a follower, t3 a resistor from VCCO) and its collector capacitor C_D delays it
+* to arrive in step with the main path. Split tails, resistively degenerated, mirrored from ib (DR8: BIAS feeds ib only
 * while VCCO is up). Back-termination Rbt from op/on to lp/ln (the coil L2 sits in the top).
 * Side a: bottom base in, output op. Side b: bottom base ip, output on (op is in phase with ip).
-* DC plan at tt: bottom emitters 0.70 V (held by the CM loop through ecm), c1 1.63 V,
-* b2 2.51 V, c2 2.56 V, b3 3.44 V, outputs VCCO - 1.5 V; about 0.93 V a device.
+* DC at tt (benches/blocks/out_dc.sp, inputs at 1.58 V): bottom emitters 0.69 V (held at 0.70 V by
+* the CM loop through ecm in the driver), devices 0.90 / 0.96 / 0.93 V bottom to top, outputs
+* VCCO - 1.52 V (30.4 mA a side); +12.5 dB into the lines, 36 GHz with L2 = 200 pH.
 * Ports: ip in op on lp ln ecm ib vcco gnd
 .subckt houmz_out ip in op on lp ln ecm ib vcco gnd
 
@@ -23,8 +24,8 @@ XQ3B on  b3b c2b gnd npn13G2 Nx=10 m=3
 XRBTA op lp gnd rppd w=25u l=4.54u
 XRBTB on ln gnd rppd w=25u l=4.54u
 
-* ---- emitter degeneration between the split tails: 7.6 ohm sets +13 dB into 25 ohm a side
-*      (25 / (3.8 + 1/gm + re)); 40 um wide for the +-24 mA signal current
+* ---- emitter degeneration between the split tails: 7.6 ohm for about +13 dB into 25 ohm a side
+*      (25 / (3.8 + 1/gm + re)); +12.5 dB simulated (out_dc, tt); 40 um wide for +-24 mA
 XRE ea eb gnd rppd w=40u l=0.9u
 
 * ---- bottom-emitter common mode for the CM loop: two equal 1 kohm taps, 2 um wide
@@ -39,7 +40,7 @@ XRTB etb gnd gnd rppd w=60u l=0.73u
 
 * ---- reference: ib (100 uA from BIAS) on a diode with a beta helper (the tails draw 0.3 mA of base
 *      current); the helper's collector hangs from t2, so the tails carry current only while VCCO
-*      is up (DR8); 2.6 kohm and 4.33 ohm set 30 mA from 100 uA across the density step (out_dc)
+*      is up (DR8); 2.6 kohm against 4.33 ohm across the density step gives 30.4 mA (out_dc, tt)
 XQR cr tb er gnd npn13G2 Nx=1
 XRR er gnd gnd rppd w=1u l=9.79u
 * 5 kohm: 0.5 V off the reference's collector, whose VCE would be two VBE (1.7 V) without it
@@ -50,8 +51,9 @@ XQH ch ib tb gnd npn13G2 Nx=1
 XRH t2 ch gnd rppd w=1u l=5.4u
 XRPD tb gnd gnd rppd w=1u l=7.4u
 
-* ---- auxiliary path to the middle bases: gain 0.16 of the main path (equal shares, k = 0.22)
-*      1.5 mA a side (Nx=1 at the main stack's density); 244 ohm between the emitters
+* ---- auxiliary path to the middle bases: b2 moves (1 - 2k)/3 of the output for equal shares
+*      (k = 0.15, the bottom emitters' share): 0.22 simulated at 1 GHz (out_dc, tt).
+*      3 mA a side (Nx=2 at the main stack's 1.5 mA a stripe); 146 ohm between the emitters
 XQX1A xa in  exa gnd npn13G2 Nx=2
 XQX1B xb ip  exb gnd npn13G2 Nx=2
 XRXE exa exb gnd rppd w=2u l=0.86u
@@ -64,8 +66,9 @@ XQTXB exb tb etxb gnd npn13G2 Nx=2
 XRTXA etxa gnd gnd rppd w=6u l=0.73u
 XRTXB etxb gnd gnd rppd w=6u l=0.73u
 
-* ---- auxiliary path to the top bases: gain 0.58 of the main path; 6 mA a side (Nx=4),
-*      51 ohm between the emitters, 80 ohm loads; two cascodes reach the top base's height
+* ---- auxiliary path to the top bases: b3 moves (2 - k)/3 = 0.62 of the output for equal shares,
+*      0.60 simulated at 1 GHz (out_dc, tt); 7.5 mA a side (Nx=5 at 1.5 mA a stripe), 38 ohm
+*      between the emitters, 80 ohm loads; two cascodes reach the top base's height
 XQY1A ya1 in  eya gnd npn13G2 Nx=5
 XQY1B yb1 ip  eyb gnd npn13G2 Nx=5
 XRYE eya eyb gnd rppd w=6u l=0.61u
@@ -88,7 +91,7 @@ XRB3B b3b b3m gnd rppd w=1u l=3.6u
 XCB2M b2m gnd cap_cmim w=20u l=20u
 XCB3M b3m gnd cap_cmim w=20u l=20u
 
-* ---- taps. t3 hangs from VCCO (it moves with VCCO as the outputs do, so the top device's VCE
+* ---- taps. t3 hangs from VCCO through 41 ohm (it moves with VCCO as the outputs do, so the top device's VCE
 *      stays put) and feeds the top-base loads (15 mA). t2 is a follower (QF2) whose base sits
 *      half-way between VCCO and a three-VBE reference (QD1-QD3), so a change of VCCO splits
 *      between the bottom and middle devices instead of landing on the bottom one alone
@@ -109,8 +112,9 @@ XRLB t2 gnd gnd rppd w=2u l=21.3u
 XCT3 t3 gnd cap_cmim w=30u l=30u
 XCT2 t2 gnd cap_cmim w=30u l=30u
 * ---- C_D: collector capacitors that delay the auxiliary paths to arrive in step with the outputs.
-*      150 fF on the middle bases brings b2/out to 0.22-0.23 within 1 deg from 1 to 14 GHz (out_dc, tt);
-*      the top bases' own load is already slow, so theirs is the smallest useful plate (37 fF)
+*      150 fF on the middle bases, 37 fF on the top ones (their own load is already slow), chosen
+*      by a sweep in out_dc at tt; with the final taps, b2/out is 0.22 at 1 GHz and 0.26 with a
+*      14.5 deg lead at 14 GHz, b3/out 0.60 and 0.65 with a 9.4 deg lead (out_dc, tt)
 XCD2A b2a gnd cap_cmim w=10u l=10u
 XCD2B b2b gnd cap_cmim w=10u l=10u
 XCD3A b3a gnd cap_cmim w=5u l=5u
