@@ -30,12 +30,17 @@ inn -+-> followers,   degenerated pair,  followers,    3-high stack,    outn -- 
 ## Results
 
 Every figure below comes from the whole driver on transistors (schematic netlists; no block is
-drawn yet) in ngspice, measured by the run named above the table. Only `SIGNOFF PASS` is signed
+drawn yet) in ngspice, measured by the run named in the table's first line. Only `SIGNOFF PASS` is signed
 off; this project's sign-off ends `SIGNOFF OPEN`, and every row or part that is not met or not
 built yet stands in [signoff/pending](signoff/pending) with its reason.
 
 <!-- results:begin -->
 <!-- results:end -->
+
+![PAM4 eye at 2.4 Vppd, typical corner](docs/eye_tt.png)
+
+The eye: v(tp, tn) at the termination, 28 GBd PRBS7 PAM4 at 2.4 Vppd, maximum control, typical
+corner, schematic; from the pam4 run at tt of the run named in the table (python/houmz_plot.py).
 
 ## Two commands
 
@@ -44,6 +49,11 @@ built yet stands in [signoff/pending](signoff/pending) with its reason.
 
 `.ci/run` installs the Python packages (numpy, pytest, matplotlib) and checks for ngspice and
 signoff before it runs `make test`; it prints signoff/pending before and after.
+
+## CI cost
+
+<!-- citime:begin -->
+<!-- citime:end -->
 
 ## Tools
 
@@ -54,7 +64,8 @@ signoff before it runs `make test`; it prints signoff/pending before and after.
 - **ngspice** 45 with the IHP SG13G2 models under `$PDK_ROOT` (signoff loads each corner's
   sections).
 - **Python 3.11** with numpy, pytest and matplotlib: python/houmz_meas.py (RLM, eye, swing,
-  compression, VCE), python/houmz_plot.py (eye plot), python/results_table.py (the table above).
+  compression, VCE), python/houmz_plot.py (eye plot), python/results_table.py (the table above),
+  python/bench_times.py (each bench's time, printed by CI).
 - Later parts: Verilator and Icarus (the real-number model), KLayout with its Python module
   (the drawn output stage).
 
