@@ -39,7 +39,7 @@ def eye(wave, pattern_path, out, title):
     ax.set_xlim(0, 2)
     ax.set_xlabel("time (UI, 35.7 ps)")
     ax.set_ylabel("v(tp, tn) (V)")
-    ax.set_title(title or f"eye: swing {m['swing']:.3f} Vppd, RLM {m['rlm']:.3f}, eye ratio {m['eye_ratio']:.3f}",
+    ax.set_title(title or f"V3 - V0 = {m['swing']:.3f} Vppd, eye ratio {m['eye_ratio']:.3f}",
                  fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
