@@ -42,6 +42,7 @@ XRTB etb gnd gnd rppd w=60u l=0.73u
 *      current); the helper's collector hangs from t2, so the tails carry current only while VCCO
 *      is up (DR8); 2.6 kohm against 4.33 ohm across the density step gives 30.4 mA (out_dc, tt)
 XQR cr tb er gnd npn13G2 Nx=1
+* 2.6 kohm: 0.26 V of ib, the tails' 0.13 V plus the VBE step from 0.1 to 1.5 mA a stripe
 XRR er gnd gnd rppd w=1u l=9.79u
 * 5 kohm: 0.5 V off the reference's collector, whose VCE would be two VBE (1.7 V) without it
 XRRC ib cr gnd rppd w=1u l=19.1u
@@ -49,6 +50,7 @@ XQH ch ib tb gnd npn13G2 Nx=1
 * 1.5 kohm: the helper's 0.6-0.8 mA (2 kohm pull-down plus the tails' base current) drops about
 *      1 V, so its VCE stays near 0.7-0.9 V at every corner (1.77 V at ff_cold with 0.3 mA)
 XRH t2 ch gnd rppd w=1u l=5.4u
+* 2 kohm pull-down: 0.5 mA keeps the helper on whatever the tails draw
 XRPD tb gnd gnd rppd w=1u l=7.4u
 
 * ---- auxiliary path to the middle bases: b2 moves (1 - 2k)/3 of the output for equal shares
@@ -59,8 +61,10 @@ XQX1B xb ip  exb gnd npn13G2 Nx=2
 XRXE exa exb gnd rppd w=2u l=0.86u
 XQX2A b2a b2m xa gnd npn13G2 Nx=2
 XQX2B b2b b2m xb gnd npn13G2 Nx=2
+* 100 ohm loads: the middle base node stays near 100 ohm for its 1 mA of charge current at 14 GHz
 XRX2A t2 b2a gnd rppd w=4u l=1.27u
 XRX2B t2 b2b gnd rppd w=4u l=1.27u
+* tails at the main tails' density and 0.13 V drop (43 ohm), so their 3 mA tracks the 30 mA
 XQTXA exa tb etxa gnd npn13G2 Nx=2
 XQTXB exb tb etxb gnd npn13G2 Nx=2
 XRTXA etxa gnd gnd rppd w=6u l=0.73u
@@ -78,12 +82,15 @@ XQY3A b3a b3m ya2 gnd npn13G2 Nx=5
 XQY3B b3b b3m yb2 gnd npn13G2 Nx=5
 XRY3A t3 b3a gnd rppd w=6u l=1.6u
 XRY3B t3 b3b gnd rppd w=6u l=1.6u
+* tails: 7.5 mA at the main tails' density and 0.13 V drop (17 ohm)
 XQTYA eya tb etya gnd npn13G2 Nx=5
 XQTYB eyb tb etyb gnd npn13G2 Nx=5
 XRTYA etya gnd gnd rppd w=15u l=0.73u
 XRTYB etyb gnd gnd rppd w=15u l=0.73u
 
-* ---- common modes of the upper bases, for the auxiliary cascodes' bases
+* ---- common modes of the upper bases, for the auxiliary cascodes' bases: 1 kohm a side (10 %
+*      of the 100 ohm load's gain lost) carries their base current with 17 mV (b2m) and 13 mV (b3m)
+*      of drop (out_dc, tt); 0.6 pF holds each at AC ground
 XRB2A b2a b2m gnd rppd w=1u l=3.6u
 XRB2B b2b b2m gnd rppd w=1u l=3.6u
 XRB3A b3a b3m gnd rppd w=1u l=3.6u
@@ -97,8 +104,10 @@ XCB3M b3m gnd cap_cmim w=20u l=20u
 *      between the bottom and middle devices instead of landing on the bottom one alone
 *      (docs/notes/out-ladder-vcco.md); t2 feeds the middle-base loads (6 mA) and the helper.
 XRLT vcco t3 gnd rppd w=30u l=4.45u
+* divider: 3.3 kohm each, 0.4 mA; n2 sits half-way, so t2 moves half as much as VCCO
 XRD1 vcco n2 gnd rppd w=1u l=12.4u
 XRD2 n2 xd gnd rppd w=1u l=12.2u
+* three diodes (Nx=1 at 0.4 mA): the divider's foot, 2.4-2.6 V without VCC
 XQD3 xd xd xd2 gnd npn13G2 Nx=1
 XQD2 xd2 xd2 xd1 gnd npn13G2 Nx=1
 XQD1 xd1 xd1 gnd gnd npn13G2 Nx=1
@@ -106,9 +115,11 @@ XQD1 xd1 xd1 gnd gnd npn13G2 Nx=1
 *      so VCE = t3 - t2 - 0.35 V, about 0.9 V (1.50 V at ff_hot, VCCO 5.25 V, straight from t3)
 XQF2 cf2 n2 t2 gnd npn13G2 Nx=4
 XRCF2 t3 cf2 gnd rppd w=8u l=1.27u
+* 0.6 pF: the divider's node at AC ground (3.3 kohm || 3.3 kohm, corner 160 MHz)
 XCN2 n2 gnd cap_cmim w=20u l=20u
 * 2.8 kohm keeps the follower on (1 mA) whatever the loads draw
 XRLB t2 gnd gnd rppd w=2u l=21.3u
+* 1.35 pF each: the taps at AC ground for the loads' signal current (t3 is 41 ohm to VCCO)
 XCT3 t3 gnd cap_cmim w=30u l=30u
 XCT2 t2 gnd cap_cmim w=30u l=30u
 * ---- C_D: collector capacitors that delay the auxiliary paths to arrive in step with the outputs.
