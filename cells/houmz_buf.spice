@@ -6,8 +6,8 @@
 XQ1 cp ip op gnd npn13G2 Nx=6
 XQ2 cn in on gnd npn13G2 Nx=6
 * collector drop: 82 ohm x 9 mA = 0.74 V centres VCE in 0.45-1.6 V over the corners with the
-* swing (vce bench, VCCO 5.25 V: 62 ohm left 1.70 V at ff_hot, 75 ohm 1.61 V, while ss_cold's
-* lowest was 0.70 V with 75 ohm); 10 um wide for 11 mA
+* swing: 0.64-1.56 V (vce bench, VCCO 5.25 V, CI run of 41cb99c; 62 ohm left 1.70 V at ff_hot,
+* 75 ohm 1.61 V); 10 um wide for 11 mA
 XRC1 vcc cp gnd rppd w=10u l=2.885u
 XRC2 vcc cn gnd rppd w=10u l=2.885u
 * bypass: 1.35 pF with 82 ohm, corner at 1.4 GHz

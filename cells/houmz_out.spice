@@ -5,9 +5,9 @@
 * to arrive in step with the main path. Split tails, resistively degenerated, mirrored from ib (DR8: BIAS feeds ib only
 * while VCCO is up). Back-termination Rbt from op/on to lp/ln (the coil L2 sits in the top).
 * Side a: bottom base in, output op. Side b: bottom base ip, output on (op is in phase with ip).
-* DC at tt (benches/blocks/out_dc.sp, inputs at 1.58 V): bottom emitters 0.69 V (held at 0.70 V by
-* the CM loop through ecm in the driver), devices 0.90 / 0.96 / 0.93 V bottom to top, outputs
-* VCCO - 1.52 V (30.4 mA a side); +12.5 dB into the lines, 36 GHz with L2 = 200 pH.
+* DC at tt (benches/blocks/out_dc.sp, inputs at 1.58 V): bottom emitters 0.70 V (held at 0.70 V by
+* the CM loop through ecm in the driver), devices 0.89 / 0.92 / 0.92 V bottom to top, outputs
+* VCCO - 1.57 V (31.6 mA a side); +12.5 dB into the lines, 35 GHz with L2 = 200 pH.
 * Ports: ip in op on lp ln ecm ib vcco gnd
 .subckt houmz_out ip in op on lp ln ecm ib vcco gnd
 
@@ -40,16 +40,16 @@ XRTB etb gnd gnd rppd w=60u l=0.73u
 
 * ---- reference: ib (100 uA from BIAS) on a diode with a beta helper (the tails draw 0.3 mA of base
 *      current); the helper's collector hangs from t2, so the tails carry current only while VCCO
-*      is up (DR8); 2.6 kohm against 4.33 ohm across the density step gives 30.4 mA (out_dc, tt)
+*      is up (DR8); 2.6 kohm against 4.33 ohm across the density step gives 31.6 mA (out_dc, tt)
 XQR cr tb er gnd npn13G2 Nx=1
 * 2.6 kohm: 0.26 V of ib, the tails' 0.13 V plus the VBE step from 0.1 to 1.5 mA a stripe
 XRR er gnd gnd rppd w=1u l=9.79u
 * 5 kohm: 0.5 V off the reference's collector, whose VCE would be two VBE (1.7 V) without it
 XRRC ib cr gnd rppd w=1u l=19.1u
 XQH ch ib tb gnd npn13G2 Nx=1
-* 1.5 kohm: the helper's 0.6-0.8 mA (2 kohm pull-down plus the tails' base current) drops about
-*      1 V, so its VCE stays near 0.7-0.9 V at every corner (1.77 V at ff_cold with 0.3 mA)
-XRH t2 ch gnd rppd w=1u l=5.4u
+* 1 kohm: drops 0.6-0.9 mA (2 kohm pull-down plus the tails' base current, more at low beta), so
+*      the helper keeps its VCE off saturation at ss (1.5 kohm left it at 0.45 V, ss_hot, VCCO 5.25 V)
+XRH t2 ch gnd rppd w=1u l=3.6u
 * 2 kohm pull-down: 0.5 mA keeps the helper on whatever the tails draw
 XRPD tb gnd gnd rppd w=1u l=7.4u
 
@@ -112,7 +112,8 @@ XQD3 xd xd xd2 gnd npn13G2 Nx=1
 XQD2 xd2 xd2 xd1 gnd npn13G2 Nx=1
 XQD1 xd1 xd1 gnd gnd npn13G2 Nx=1
 * follower: 7 mA at 1.75 mA a stripe (Nx=4); its collector hangs from t3 through 50 ohm (0.35 V),
-*      so VCE = t3 - t2 - 0.35 V, about 0.9 V (1.50 V at ff_hot, VCCO 5.25 V, straight from t3)
+*      so VCE = t3 - t2 - 0.35 V: 0.81-1.15 V over the corners at VCCO 5.25 V (vce bench; 1.50 V
+*      at ff_hot straight from t3)
 XQF2 cf2 n2 t2 gnd npn13G2 Nx=4
 XRCF2 t3 cf2 gnd rppd w=8u l=1.27u
 * 0.6 pF: the divider's node at AC ground (3.3 kohm || 3.3 kohm, corner 160 MHz)
@@ -125,7 +126,7 @@ XCT2 t2 gnd cap_cmim w=30u l=30u
 * ---- C_D: collector capacitors that delay the auxiliary paths to arrive in step with the outputs.
 *      150 fF on the middle bases, 37 fF on the top ones (their own load is already slow), chosen
 *      by a sweep in out_dc at tt; with the final taps, b2/out is 0.22 at 1 GHz and 0.26 with a
-*      14.5 deg lead at 14 GHz, b3/out 0.60 and 0.65 with a 9.4 deg lead (out_dc, tt)
+*      14.7 deg lead at 14 GHz, b3/out 0.60 and 0.65 with a 9.5 deg lead (out_dc, tt)
 XCD2A b2a gnd cap_cmim w=10u l=10u
 XCD2B b2b gnd cap_cmim w=10u l=10u
 XCD3A b3a gnd cap_cmim w=5u l=5u

@@ -13,6 +13,6 @@ auxiliary loads.
 
 Fix: t2 is a follower (QF2, collector on t3) whose base sits half-way between VCCO and a
 three-VBE reference (QD1-QD3) through two equal 3.3 kohm rppd (0.4 mA): VCCO now splits between
-the bottom and middle devices. out_dc, tt, at rest: bottom 0.77 / 0.90 / 1.03 V, middle
-0.84 / 0.96 / 1.08 V, top 0.93 V at VCCO 4.75 / 5.0 / 5.25 V. The top device stays put, as t3
-and the outputs both follow VCCO.
+the bottom and middle devices. out_dc, tt, at rest (with the helper fix below): bottom
+0.76 / 0.89 / 1.02 V, middle 0.80 / 0.92 / 1.03 V, top 0.92 V at VCCO 4.75 / 5.0 / 5.25 V. The
+top device stays put, as t3 and the outputs both follow VCCO.
