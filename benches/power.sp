@@ -1,6 +1,6 @@
 HOUMZ power: supply power of both rails, average over a PAM4 transient at full swing
 * The input amplitude comes from the gain at 100 MHz (2.4 Vppd target); the average is taken
-* over the PRBS7 part of the pattern, after the operating point and the lead-in.
+* over the 127 PRBS7 symbols (1.143 to 5.678 ns), after the lead-in and the calibration block.
 .param amp=1 vgcv={vdd}
 .include cells/houmz_top.spice
 .include benches/houmz_fixture.inc
@@ -18,8 +18,8 @@ let ah = a/2
 set amph = "$&ah"
 alter esp gain = $amph
 alter esn gain = -$amph
-tran 1p 3n
+tran 1p 5.7n
 let p = -(v(vcc)*i(VCC) + v(vcco)*i(VCCO))*1000
-meas tran total_mw avg p from=1n to=3n
+meas tran total_mw avg p from=1.143n to=5.678n
 .endc
 .end
