@@ -11,7 +11,7 @@ commit (2026-12-19), and of the CI run named in the README.
 |---|---|---|---|
 | DR1 auxiliary pairs span the upper-base voltage | each auxiliary path of houmz_out is stacked to the height of the base it drives (one cascode for the middle base, two for the top base), bases of the cascodes at the upper bases' common modes | vce bench, row vce_peak, every OUT HBT probed by name (benches/gen_vce.py) | vce_peak met at five corners with VCCO 5.25 V (1.49 V at ff_hot, the closest); the planted aux-swap fault is not built yet (pending) |
 | DR2 pattern transients store the first symbol | every pattern holds zero differential through the operating point and 8 symbols of lead-in (tests/cases/gen_prbs7_pam4.py); the pam4 post script refuses a run whose output exceeds 20 mV at t = 0 (--t0-check) | pam4 post (houmz_meas --t0-check), main_tt | met at tt |
-| DR3 vertical budget over corners | upper-base DC from taps t2/t3 of a ladder from VCCO; bottom-emitter common mode held at 0.70 V by the CM loop (houmz_cm); stripes at 1.8 mA or less at the 54 mA peak | rows swing_p1db, vce_peak, rlm, main_all at five corners; row cm_pm (loop bench) | cm_pm met at five corners; the VCCO tolerance now splits between the bottom and middle devices (docs/notes/out-ladder-vcco.md); swing_p1db met at five corners; rlm open at ss_hot and main_all at ff_hot (pending) |
+| DR3 vertical budget over corners | upper-base DC from taps t2/t3 of a ladder from VCCO; bottom-emitter common mode held at 0.70 V by the CM loop (houmz_cm); stripes at 1.8 mA or less at the 54 mA peak | rows swing_p1db, vce_peak, rlm, main_all at five corners; row cm_pm (loop bench) | cm_pm met at five corners; the VCCO tolerance now splits between the bottom and middle devices (docs/notes/out-ladder-vcco.md); swing_p1db and main_all met at five corners (eye 0.823 at ss_hot, the lowest); rlm open at ss_hot, 0.919 (pending) |
 | DR4 devices outside OUT over their safe area | BUF collector rppd drop with bypass; DCOC's rhigh/cap_cmim pre-filter and VCCO-fed follower; sg13_hv within 3.3 V | rows vce_other and hv_vds (vce bench, every corner, VCCO 5.25 V) | hv_vds met at five corners (2.39 V at most); vce_other open at ss_cold, 1.614 V on the VGA pair (pending) |
 | DR5 gain at ss_hot | gain placed in OUT (+12.5 dB block) and VGA (+10.5 dB) | row gain_1g at ss_hot (ac bench) | met at five corners |
 | DR6 bandwidth at ss_hot | VGA with L1 200 pH, OUT with L2 200 pH | row bw_3db at ss_hot (ac bench) | met at five corners |

@@ -11,3 +11,5 @@ up to 1.2 V there.
 Fix: 1 kohm. out_dc: the helper's VCE is 0.63-1.33 V over tt, ss_hot, ss_cold and ff_cold with
 VCCO from 4.75 to 5.25 V; the tails carry 31.6 mA at tt (out_dc), so the helper had been
 holding them back by about 4 %.
+The driver's whole run (CI, eb37e46) then reached 2.4 Vppd at ff_hot, where it had stopped at
+2.351 Vppd: main_all was met at five corners (eye_ratio 0.823 at ss_hot, the lowest).
