@@ -35,29 +35,29 @@ off; this project's sign-off ends `SIGNOFF OPEN`, and every row or part that is 
 built yet stands in [signoff/pending](signoff/pending) with its reason.
 
 <!-- results:begin -->
-Figures from `signoff run signoff/houmz.toml in .ci/run, clean clone of 41cb99c, 2026-12-20, SIGNOFF OPEN`; source: the netlist named in each row.
+Figures from `signoff run signoff/houmz.toml in .ci/run, clean clone of 9702a55, 2026-12-20, SIGNOFF OPEN`; source: the netlist named in each row.
 
 | row | figure | limit | worst value | where | met | source |
 |---|---|---|---|---|---|---|
-| gain_1g | ac.gain_1g_db | at least 18 dB | 20.44 dB | ss_hot | yes | schematic |
-| bw_3db | ac.bw_3db_ghz | at least 16 GHz | 25.34 GHz | ss_hot | yes | schematic |
-| swing_p1db | p1db.swing_p1db_vppd | at least 2.4 Vppd | 2.819 Vppd | ff_hot | yes | schematic |
-| vce_peak | vce.vce_peak_v | at most 1.5 V | 1.492 V | ff_hot vcco=5.25 | yes | schematic |
-| rlm | pam4.rlm | at least 0.92 | 0.9181  | ss_hot | no | schematic |
+| gain_1g | ac.gain_1g_db | at least 18 dB | 20.46 dB | ss_hot | yes | schematic |
+| bw_3db | ac.bw_3db_ghz | at least 16 GHz | 25.31 GHz | ss_hot | yes | schematic |
+| swing_p1db | p1db.swing_p1db_vppd | at least 2.4 Vppd | 2.818 Vppd | ff_hot | yes | schematic |
+| vce_peak | vce.vce_peak_v | at most 1.5 V | 1.491 V | ff_hot vcco=5.25 | yes | schematic |
+| rlm | pam4.rlm | at least 0.92 | 0.9192  | ss_hot | no | schematic |
 | s11 | s11.s11_max_db | at most -10 dB | -16.69 dB | ss_hot | yes | schematic |
 | loop_pm | loop.pm_deg | at least 60 deg | 87.77 deg | ss_cold | yes | schematic |
-| power | power.total_mw | at most 900 mW | 592.4 mW | tt | yes | schematic |
+| power | power.total_mw | at most 900 mW | 592.3 mW | tt | yes | schematic |
 | main_tt | pam4.eye_ratio | at least 0.5 | 0.8486  | tt | yes | schematic |
-| main_all | pam4.eye_ratio | at least 0.5 | not measured | | no | |
-| main_mc | pam4.eye_ratio | at least 0.5 | 0.8324  | tt sample 5 | yes | schematic |
+| main_all | pam4.eye_ratio | at least 0.5 | 0.8235  | ss_hot | yes | schematic |
+| main_mc | pam4.eye_ratio | at least 0.5 | 0.8328  | tt sample 5 | yes | schematic |
 | model_gain | model.gain_err_db | at most 0.7 dB | not measured | | no | |
 | offset (stretch) | offset.vos_out_mv | at most 15 mV | 19.66 mV | tt sample 20 | no | schematic |
 | rlm_prbs15 (stretch) | model.rlm_prbs15 | at least 0.95 | not measured | | no | |
 | vce_other | vce.vce_other_v | at most 1.6 V | 1.614 V | ss_cold vcco=5.25 | no | schematic |
 | hv_vds | vce.hv_vds_max_v | at most 3.3 V | 2.391 V | ff_hot vcco=5.25 | yes | schematic |
 | cm_pm | loop.cm_pm_deg | at least 60 deg | 89.46 deg | ff_hot | yes | schematic |
-| main_lo | pam4_lo.eye_ratio | at least 0.5 | 0.7751  | ss_hot | yes | schematic |
-| rlm_lo | pam4_lo.rlm | at least 0.92 | 0.9618  | ss_hot | yes | schematic |
+| main_lo | pam4_lo.eye_ratio | at least 0.5 | 0.7749  | ss_hot | yes | schematic |
+| rlm_lo | pam4_lo.rlm | at least 0.92 | 0.9638  | ss_hot | yes | schematic |
 <!-- results:end -->
 
 ![PAM4 eye at 2.4 Vppd, typical corner](docs/eye_tt.png)
@@ -76,21 +76,21 @@ signoff before it runs `make test`; it prints signoff/pending before and after.
 ## CI cost
 
 <!-- citime:begin -->
-The whole of .ci/run took 588 s on 8 cores (run of 41cb99c on a clean clone, 2026-12-20).
+The whole of .ci/run took 689 s on 8 cores (run of 9702a55 on a clean clone, 2026-12-20).
 Each bench's runs and summed minutes in that run (one ngspice thread a run, python/bench_times.py):
 
 ```
 bench      runs  minutes  longest run
-ac            5      0.2  ss_hot 3 s
-loop          5      0.5  ss_hot 9 s
-offset       30      0.5  tt_sample_29 1 s
-p1db          5     21.1  ss_hot 305 s
-pam4         10     25.4  ss_hot 204 s
-pam4_lo       5     14.0  ss_hot 217 s
-power         1      0.2  tt 14 s
+ac            5      0.2  ff_hot 3 s
+loop          5      0.6  ff_hot 11 s
+offset       30      0.6  tt_sample_25 2 s
+p1db          5     24.9  ss_hot 360 s
+pam4         10     30.9  ss_hot 243 s
+pam4_lo       5     13.8  ff_hot 207 s
+power         1      0.6  tt 37 s
 s11           5      0.2  ff_hot 3 s
-vce           5      2.4  ff_hot_vcco_5.25 32 s
-all          71     64.5
+vce           5      2.9  ss_hot_vcco_5.25 40 s
+all          71     74.8
 ```
 <!-- citime:end -->
 

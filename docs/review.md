@@ -5,7 +5,7 @@ One line for each finding of the plan's design review (DR1-DR10) and of its seco
 row passed in the named run; a row that is not met stands in signoff/pending with its best
 figure. Source of every figure: the schematic (no block is drawn yet); the figures are those of
 `signoff sim signoff/houmz.toml BENCH --corner C`, one bench at one corner, on the cells of this
-commit (2026-12-19), and of the CI run named in the README.
+commit (2026-12-19), and of the CI run named in the README (9702a55).
 
 | finding | what the project does | shown by | stands |
 |---|---|---|---|
