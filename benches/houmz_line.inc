@@ -2,7 +2,7 @@
 * 20 LC sections of 125 pH and 50 fF: Z0 = sqrt(L/C) = 50 ohm, delay 20 x sqrt(LC) = 50 ps, and
 * the ladder's own cut-off 1/(pi sqrt(LC)) = 127 GHz, far above the 14 GHz Nyquist frequency.
 * A lumped line, because ngspice's lossless T element stopped gear transients at its
-* breakpoints and LTRA held its far end still (docs/notes/line-model.md).
+* breakpoints and LTRA held its far end still (doc/notes/line-model.md).
 .subckt houmz_line50 a b
 C0 a 0 25f
 L1 a n1 125p

@@ -4,7 +4,7 @@ HOUMZ loop: offset-loop and common-mode-loop phase margins from their signed ret
 * common-mode loop between CM's output (cmx) and the VGA's cm input. Each break is a 1 GH coil
 * (closed at DC, so the operating point is the driver's own) and a 1 F injection capacitor;
 * the break not under test is closed (1 pH) and its injection removed (1 aF); values change
-* by alter (alterparam's re-parse drops the deck's .option line: docs/notes/alterparam-options.md).
+* by alter (alterparam's re-parse drops the deck's .option line: doc/notes/alterparam-options.md).
 * Return ratio T = -v(return)/v(injected); a positive DC return (T(0) < 0, the wrong sign)
 * prints a phase margin of 0 (DR9). The offset loop is taken at the lowest and the highest
 * gain control and the worse margin printed; its unity-gain frequency at the highest control.

@@ -13,10 +13,18 @@
 
 * ---- main stacks: 30 mA a side, peaks of 54 mA; 30 stripes keep the peak at 1.8 mA a stripe,
 *      under the knee (ikf 2.25 mA a stripe) and the card's 3 mA a stripe
-XQ1A c1a in  ea  gnd npn13G2 Nx=10 m=3
+* bottom pair: four units of Nx=8 a side (32 stripes), drawn ABBA ABBA for an exact common
+* centroid; separate instances, since copies made with m share one mismatch draw
+XQ1A1 c1a in ea gnd npn13G2 Nx=8
+XQ1A2 c1a in ea gnd npn13G2 Nx=8
+XQ1A3 c1a in ea gnd npn13G2 Nx=8
+XQ1A4 c1a in ea gnd npn13G2 Nx=8
+XQ1B1 c1b ip eb gnd npn13G2 Nx=8
+XQ1B2 c1b ip eb gnd npn13G2 Nx=8
+XQ1B3 c1b ip eb gnd npn13G2 Nx=8
+XQ1B4 c1b ip eb gnd npn13G2 Nx=8
 XQ2A c2a b2a c1a gnd npn13G2 Nx=10 m=3
 XQ3A op  b3a c2a gnd npn13G2 Nx=10 m=3
-XQ1B c1b ip  eb  gnd npn13G2 Nx=10 m=3
 XQ2B c2b b2b c1b gnd npn13G2 Nx=10 m=3
 XQ3B on  b3b c2b gnd npn13G2 Nx=10 m=3
 
@@ -102,7 +110,7 @@ XCB3M b3m gnd cap_cmim w=20u l=20u
 *      stays put) and feeds the top-base loads (15 mA). t2 is a follower (QF2) whose base sits
 *      half-way between VCCO and a three-VBE reference (QD1-QD3), so a change of VCCO splits
 *      between the bottom and middle devices instead of landing on the bottom one alone
-*      (docs/notes/out-ladder-vcco.md); t2 feeds the middle-base loads (6 mA) and the helper.
+*      (doc/notes/out-ladder-vcco.md); t2 feeds the middle-base loads (6 mA) and the helper.
 XRLT vcco t3 gnd rppd w=30u l=4.45u
 * divider: 3.3 kohm each, 0.4 mA; n2 sits half-way, so t2 moves half as much as VCCO
 XRD1 vcco n2 gnd rppd w=1u l=12.4u

@@ -19,7 +19,7 @@ RT tpa tpb 100
 set num_threads=1
 op
 print v(ecm) v(xout.ea) v(xout.c1a) v(xout.b2a) v(xout.c2a) v(xout.b3a) v(op) v(xout.t2) v(xout.t3) v(xout.b2m) v(xout.b3m) v(xout.tb)
-print i(VCCO) @q.xout.xq1a.qnpn13g2[ic]
+print i(VCCO) @q.xout.xq1a1.qnpn13g2[ic]
 let vce1 = v(xout.c1a)-v(xout.ea)
 let vce2 = v(xout.c2a)-v(xout.c1a)
 let vce3 = v(op)-v(xout.c2a)
@@ -54,7 +54,7 @@ foreach vc 4.75 5.0 5.25
  let vce3 = v(op)-v(xout.c2a)
  let vceh = v(xout.ch)-v(xout.tb)
  let vcef = v(xout.t3)-v(xout.t2)
- echo "vcco $vc: vce1 $&vce1 vce2 $&vce2 vce3 $&vce3 helper $&vceh follower $&vcef t2 $&v(xout.t2) ic1 $&@q.xout.xq1a.qnpn13g2[ic]"
+ echo "vcco $vc: vce1 $&vce1 vce2 $&vce2 vce3 $&vce3 helper $&vceh follower $&vcef t2 $&v(xout.t2) ic1 $&@q.xout.xq1a1.qnpn13g2[ic]"
 end
 alter vcco dc = 5.0
 tran 0.5p 700p

@@ -60,7 +60,7 @@ Figures from `signoff run signoff/houmz.toml in .ci/run, clean clone of 9702a55,
 | rlm_lo | pam4_lo.rlm | at least 0.92 | 0.9638  | ss_hot | yes | schematic |
 <!-- results:end -->
 
-![PAM4 eye at 2.4 Vppd, typical corner](docs/eye_tt.png)
+![PAM4 eye at 2.4 Vppd, typical corner](doc/eye_tt.png)
 
 The eye: v(tp, tn) at the termination, 28 GBd PRBS7 PAM4 at 2.4 Vppd, maximum control, typical
 corner, schematic; from the pam4 run at tt of the run named in the table (python/houmz_plot.py).
@@ -134,4 +134,4 @@ sits at the pads' own level, 50 ohm lines (benches/houmz_line.inc, 50 ps) into 1
 - signoff/: houmz.toml (the configuration), houmz.limits.toml (the locked limits, unchanged),
   pending (what is open).
 - python/, tests/ (tests/cases/: the PRBS7 PAM4 stimuli and their generator).
-- docs/review.md (the review table), docs/notes/ (each design failure met, its cause and fix).
+- doc/design_review.rst (the review table), doc/notes/ (each design failure met, its cause and fix).

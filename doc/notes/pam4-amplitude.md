@@ -14,6 +14,6 @@ Fix: the deck corrects from every run until one is within 1 % of its target, thr
 at most (a count, not a time); the last run is the one judged. A swing still off after three
 runs prints no figure.
 
-Later: once OUT's beta helper was kept off saturation (docs/notes/out-helper-saturation.md), the
+Later: once OUT's beta helper was kept off saturation (doc/notes/out-helper-saturation.md), the
 ff_hot runs reached 2.387 Vppd and 1.986 Vppd within the three runs, and main_all was met there
 (eye_ratio 0.843, CI run of eb37e46).

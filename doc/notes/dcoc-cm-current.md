@@ -2,7 +2,7 @@
 
 Symptom: dcoc_loop, tt: 0.49 mA flowed from each of IN's op/on into cp/cn at rest (the output
 pair's tail current). In IN's level shift that is +33 mV (+67 mV a mA,
-docs/notes/vce-window.md), which would raise the VGA pair's VCE at ss_cold from 1.59 V to about
+doc/notes/vce-window.md), which would raise the VGA pair's VCE at ss_cold from 1.59 V to about
 1.62 V (not simulated in the whole driver).
 
 Cause: an NMOS sink pair's common-mode current lands on IN's op/on.

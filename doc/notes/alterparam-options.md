@@ -20,6 +20,6 @@ stay as [spice] sets them (a test deck printed gear and reltol 1e-4 with `option
 On the way: with the options lost, abstol 1e-10 and vntol 1e-5 in [spice] seemed to mend the
 mismatch samples, and turning off the HBTs' self-heating (selft=0) let some of the
 failing decks finish, which first looked like the cause; once the options were kept (and the
-bench's lines made lumped, docs/notes/line-model.md), pam4_lo at ss_cold and p1db at ss_hot ran
+bench's lines made lumped, doc/notes/line-model.md), pam4_lo at ss_cold and p1db at ss_hot ran
 with the kit's default self-heating as well (eye_ratio 0.854 and 0.853, swing_p1db 3.03 and
 3.00 Vppd, with and without it), so the cells keep it.
