@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: pam4
 
 pam4:
-	signoff sim signoff/houmz.toml pam4 --corner tt
+	signoff sim signoff/houmz.toml pam4 --corner tt --samples 0
 	$(PYTHON) python/houmz_plot.py eye build/signoff/houmz.sim.pam4/spec/pam4/tt/pam4_24.txt \
 	    tests/cases/prbs7_pam4.json build/eye_tt.png
 

@@ -21,8 +21,9 @@ Command line (a signoff bench's post script; run from the project root, waveform
         deck to load and correct its amplitude once; prints a plain line, no figure.
     houmz_meas.py p1db --amps NAME --freq HZ [--periods N] [--prefix X] [--column V] [--t0-check]
         NAME lists 'WAVEFILE AMPLITUDE' a line, amplitudes ascending; prints [X_]swing_p1db_vppd.
-    houmz_meas.py vce --wave NAME [--figure vce_peak_v] [--column V] [--abs] [--t0-check]
-        every column but time and V is a VCE; prints the largest with its vector name, then the figure.
+    houmz_meas.py vce --wave NAME [NAME ...] [--figure vce_peak_v] [--column V] [--abs] [--smallest] [--t0-check]
+        every column but time and V is a VCE; prints the largest (or smallest) of each file with its
+        vector name, then the figure over all files.
 
 --column is the differential output (default v(outp,outn)); --t0-check refuses a run whose output
 at t = 0 is over 20 mV (DR2: a pattern's first symbol stored as offset by the offset loop).
@@ -256,18 +257,26 @@ def run_p1db(args):
 
 
 def run_vce(args):
-    path = _wave_path(args, args.wave)
-    names, rows = read_table(path)
-    if args.t0_check:
-        check_t0(rows[:, 0], rows[:, column_index(names, args.column, path)], path)
-    out = args.column.lower().replace(" ", "")
-    picked = [i for i in range(1, len(names)) if names[i] != out]
-    if not picked:
-        raise MeasureError(f"{path}: no VCE column")
-    values = np.abs(rows[:, picked]) if args.abs else rows[:, picked]
-    row, col = np.unravel_index(np.argmax(values), values.shape)
-    print(f"largest: {names[picked[col]]} {values[row, col]:.4f} V at {rows[row, 0] * 1e9:.4f} ns, of {len(picked)} vectors")
-    print(f"{args.figure} = {values[row, col]:.6g}")
+    """Largest (or, with --smallest, smallest) value over every VCE column of every file named."""
+    best = None
+    for wave in args.wave:
+        path = _wave_path(args, wave)
+        names, rows = read_table(path)
+        if args.t0_check:
+            check_t0(rows[:, 0], rows[:, column_index(names, args.column, path)], path)
+        out = args.column.lower().replace(" ", "")
+        picked = [i for i in range(1, len(names)) if names[i] != out]
+        if not picked:
+            raise MeasureError(f"{path}: no VCE column")
+        values = np.abs(rows[:, picked]) if args.abs else rows[:, picked]
+        pick = np.argmin if args.smallest else np.argmax
+        row, col = np.unravel_index(pick(values), values.shape)
+        value = values[row, col]
+        print(f"{'smallest' if args.smallest else 'largest'} in {wave}: {names[picked[col]]} {value:.4f} V "
+              f"at {rows[row, 0] * 1e9:.4f} ns, of {len(picked)} vectors")
+        if best is None or (value < best if args.smallest else value > best):
+            best = value
+    print(f"{args.figure} = {best:.6g}")
     return 0
 
 
@@ -298,8 +307,9 @@ def main(argv=None):
     p1.add_argument("--freq", required=True, type=float)
     p1.add_argument("--periods", type=int, help="whole periods at the end of each waveform (default: all)")
     vce = commands.add_parser("vce", help="largest VCE of every column but time and the output")
-    vce.add_argument("--wave", required=True)
+    vce.add_argument("--wave", required=True, nargs="+", help="one file or more; the figure is taken over all")
     vce.add_argument("--figure", default="vce_peak_v")
+    vce.add_argument("--smallest", action="store_true", help="smallest value in place of the largest")
     vce.add_argument("--abs", action="store_true", help="largest magnitude (VGD of a MOS)")
     for command in (pam4, sw, p1, vce):
         command.add_argument("--column", default="v(outp,outn)", help="the differential output")

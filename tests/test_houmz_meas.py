@@ -230,6 +230,27 @@ def test_cli_vce(tmp_path, capsys, peak):
     assert run_cli(capsys, "vce", "--wave", "vce.txt", "--dir", tmp_path, "--t0-check")[0] != 0
 
 
+
+@pytest.mark.parametrize("order", [("lo.txt", "hi.txt"), ("hi.txt", "lo.txt")])
+def test_cli_vce_over_two_controls(tmp_path, capsys, order):
+    # the worse of the two files stands, whichever comes first; --smallest takes the least
+    t = np.linspace(0, 1e-9, 11)
+    lo, hi = np.full(11, 1.2), np.full(11, 1.1)
+    lo[3], hi[5], hi[8] = 1.47, 1.38, 0.52
+    write_wave(tmp_path / "lo.txt", t, {"vd": np.zeros(11), "vce_xq1": lo, "vce_xq2": np.full(11, 0.9)})
+    write_wave(tmp_path / "hi.txt", t, {"vd": np.zeros(11), "vce_xq1": hi, "vce_xq2": np.full(11, 0.8)})
+    code, figures, out = run_cli(capsys, "vce", "--wave", *order, "--column", "vd", "--dir", tmp_path)
+    assert code == 0 and float(figures["vce_peak_v"]) == pytest.approx(1.47)
+    assert "vce_xq1 1.4700 V at 0.3000 ns" in out
+    code, figures, out = run_cli(capsys, "vce", "--wave", *order, "--column", "vd", "--smallest",
+                                 "--figure", "vce_min_out_v", "--dir", tmp_path)
+    assert code == 0 and float(figures["vce_min_out_v"]) == pytest.approx(0.52)
+    assert "vce_xq1 0.5200 V at 0.8000 ns" in out
+    (tmp_path / order[1]).unlink()                      # one control's probes missing: no figure
+    code, figures, _ = run_cli(capsys, "vce", "--wave", *order, "--column", "vd", "--dir", tmp_path)
+    assert code != 0 and not figures
+
+
 GARBLED = {
     "empty": "",
     "header only": " time v(outp,outn)\n",
