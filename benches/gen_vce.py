@@ -103,6 +103,8 @@ set amp_{tag} = "$&a"
     probes = "\n".join(out + other + hv)
     return f"""* ---- gain control {tag}: vgc = {vgc}
 alter vgc dc = {vgc}
+alter esp gain = 0.5
+alter esn gain = -0.5
 ac lin 1 1e8 1e8
 let g = mag(v(tp)-v(tn))/0.5
 let a = {TARGET}/g

@@ -14,8 +14,11 @@ Command line (a signoff bench's post script; run from the project root, waveform
 
     houmz_meas.py pam4 --wave NAME --pattern JSON --target VPPD [--figures rlm,eye_ratio] [--prefix X]
                        [--column V] [--delay-ui MIN MAX] [--tolerance 0.02] [--t0-check]
-        prints [X_]rlm, [X_]eye_ratio (those asked for) and [X_]swing_vppd; only the swing when the
-        swing misses the target.
+        prints [X_]swing_vppd and those of [X_]rlm, [X_]rlm_fit, [X_]eye_ratio, [X_]overshoot_pct
+        asked for; only the swing when the swing misses the target. rlm takes each level as the
+        mean of its symbols' samples, so it includes the pattern's inter-symbol interference;
+        rlm_fit takes the levels from a fit with linear terms in the neighbouring symbols;
+        overshoot_pct is the largest excursion past V3 or V0 over (V3 - V0) / 2, in percent.
     houmz_meas.py swing --wave NAME --pattern JSON --raw OUT [--column V] [--delay-ui MIN MAX]
         writes V3 - V0 at the symbol centres as an ngspice ASCII raw file (vector swing) for the
         deck to load and correct its amplitude once; prints a plain line, no figure.
@@ -133,14 +136,48 @@ def pam4_levels(t, v, symbols, ui, t_first, delay_min=0.0, delay_max=None):
     tied = tied[:np.argmax(np.append(np.diff(tied), 2) > 1) + 1]       # the first run of equal best phases
     delay = delays[tied[len(tied) // 2]]                                # and its middle (a flat eye top)
     samples, eyes = eyes_at(delay)
-    v0, v1, v2, v3 = (samples[group].mean() for group in groups)
+    levels = tuple(samples[group].mean() for group in groups)
+    v0, v3 = levels[0], levels[3]
     if not v3 > v0:
         raise MeasureError(f"V3 {v3:.4f} V is not above V0 {v0:.4f} V: the output is inverted or dead")
+    es1, es2, rlm = level_mismatch(levels)
+    fitted = fitted_levels(samples, symbols)
+    rlm_fit = level_mismatch(fitted)[2]
+    inside = (t >= centres[0] - ui / 2) & (t <= centres[-1] + ui / 2)
+    overshoot = max(v[inside].max() - v3, v0 - v[inside].min()) / ((v3 - v0) / 2)
+    return {"delay_s": delay, "levels": levels, "es1": es1, "es2": es2, "rlm": rlm, "swing": v3 - v0,
+            "fitted_levels": fitted, "rlm_fit": rlm_fit, "overshoot_pct": 100 * overshoot,
+            "eyes": tuple(eyes), "eye_ratio": min(eyes) / ((v3 - v0) / 3)}
+
+
+def level_mismatch(levels):
+    """(ES1, ES2, RLM) of four levels V0..V3."""
+    v0, v1, v2, v3 = levels
     vmid = (v0 + v3) / 2
     es1, es2 = (v1 - vmid) / (v0 - vmid), (v2 - vmid) / (v3 - vmid)
-    return {"delay_s": delay, "levels": (v0, v1, v2, v3), "es1": es1, "es2": es2,
-            "rlm": min(3 * es1, 3 * es2, 2 - 3 * es1, 2 - 3 * es2), "swing": v3 - v0,
-            "eyes": tuple(eyes), "eye_ratio": min(eyes) / ((v3 - v0) / 3)}
+    return es1, es2, min(3 * es1, 3 * es2, 2 - 3 * es1, 2 - 3 * es2)
+
+
+def fitted_levels(samples, symbols, before=2, after=1):
+    """Four level constants fitted with linear terms in the neighbouring symbols.
+
+    Each sample is modelled as its level's constant plus a coefficient times each of the `before`
+    preceding and `after` following symbols' ideal values (-1, -1/3, 1/3, 1, less their mean over
+    the fit), by least squares over the symbols that have all their neighbours. The constants are
+    the levels with the pattern's inter-symbol interference taken out."""
+    x = np.array([-1, -1 / 3, 1 / 3, 1])[symbols]
+    span = np.arange(before, symbols.size - after)
+    if span.size < 4 + before + after:
+        raise MeasureError(f"{symbols.size} symbols are too few for a fit with {before} + {after} neighbours")
+    columns = [(symbols[span] == level).astype(float) for level in range(4)]
+    for shift in [*range(-before, 0), *range(1, after + 1)]:
+        neighbour = x[span + shift]
+        columns.append(neighbour - neighbour.mean())
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasureError("the pattern does not decide the level fit (rank-deficient)")
+    coefficients = np.linalg.lstsq(matrix, samples[span], rcond=None)[0]
+    return tuple(coefficients[:4])
 
 
 # ---------------------------------------------------------------- compression
@@ -207,6 +244,8 @@ def run_pam4(args):
     m = _pam4_of(args)
     print("pam4 levels " + " ".join(f"{level:.4f}" for level in m["levels"]) + f" V at delay {m['delay_s'] * 1e12:.2f} ps;"
           + " eyes " + " ".join(f"{eye:.4f}" for eye in m["eyes"]) + f" V; ES1 {m['es1']:.4f} ES2 {m['es2']:.4f}")
+    print("pam4 fitted levels " + " ".join(f"{level:.4f}" for level in m["fitted_levels"]) + " V (constants of a fit"
+          " with linear terms in two preceding symbols and one following)")
     print(f"{_name(args, 'swing_vppd')} = {m['swing']:.6g}")
     if abs(m["swing"] - args.target) > args.tolerance * args.target:
         print(f"swing {m['swing']:.4f} Vppd misses the target {args.target:g} Vppd by more than "
@@ -280,10 +319,13 @@ def run_vce(args):
     return 0
 
 
+PAM4_FIGURES = ("rlm", "rlm_fit", "eye_ratio", "overshoot_pct")
+
+
 def _figures(text):
     figures = text.split(",")
-    if not set(figures) <= {"rlm", "eye_ratio"}:
-        raise argparse.ArgumentTypeError("figures are rlm and eye_ratio")
+    if not set(figures) <= set(PAM4_FIGURES):
+        raise argparse.ArgumentTypeError("figures are " + ", ".join(PAM4_FIGURES))
     return text
 
 

@@ -68,6 +68,40 @@ def test_eye_clean_and_isi():
     assert m["eye_ratio"] == pytest.approx((2 / 3 - 2 * h) / (2 / 3), abs=1e-9)
 
 
+
+@pytest.mark.parametrize("v1, v2", [(-0.3, 0.35), (-0.35, 0.3), (-11 / 30, 0.34), (-0.34, 11 / 30)])
+def test_rlm_fit_removes_pattern_isi(v1, v2):
+    # PRBS7 with pre- and post-cursors: the fit's levels give the circuit's own RLM, 0.9
+    levels = 2.5 + 1.2 * np.array([-1, v1, v2, 1])
+    x = IDEAL[SYMBOLS]
+    values = levels[SYMBOLS] + 1.2 * (0.06 * np.roll(x, 1) - 0.02 * np.roll(x, 2) + 0.03 * np.roll(x, -1))
+    m = hm.pam4_levels(*pam4_wave(values), SYMBOLS, UI, FIRST)
+    assert m["rlm_fit"] == pytest.approx(0.9, abs=1e-9)
+    assert np.diff(m["fitted_levels"]) == pytest.approx(np.diff(levels), abs=1e-9)
+    assert abs(m["rlm"] - 0.9) > 1e-3                    # the means keep the pattern's share
+
+
+def test_rlm_fit_refusals():
+    with pytest.raises(hm.MeasureError, match="too few"):
+        hm.fitted_levels(np.zeros(8), np.array([0, 1, 2, 3, 0, 1, 2, 3]))
+    with pytest.raises(hm.MeasureError, match="rank"):
+        symbols = np.array([0, 1, 2, 3] * 8)              # neighbours fixed by the level: undecided
+        hm.fitted_levels(IDEAL[symbols], symbols)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_overshoot(sign):
+    # one excursion 0.3 V past an outer level of 1.2 V, on either side: 25 %
+    t, v = pam4_wave(1.2 * IDEAL[SYMBOLS])
+    k = int(np.nonzero((SYMBOLS[:-1] == (3 if sign > 0 else 0)) & (SYMBOLS[1:] == SYMBOLS[:-1]))[0][0])
+    spike = FIRST + (k + 1) * UI
+    t = np.insert(t, k + 2, spike)
+    v = np.insert(v, k + 2, sign * 1.5)
+    m = hm.pam4_levels(t, v, SYMBOLS, UI, FIRST)
+    assert m["overshoot_pct"] == pytest.approx(25, abs=1e-6)
+    assert m["eye_ratio"] == pytest.approx(1, abs=1e-9)
+
+
 @pytest.mark.parametrize("levels, smallest", [
     ((-1, -0.4, 0.3, 1), 0), ((-1, -0.3, 0.3, 1), 1), ((-1, -0.3, 0.4, 1), 2)])
 def test_eye_smallest_of_three(levels, smallest):
