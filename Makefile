@@ -1,13 +1,16 @@
 # HOUMZ: linear differential driver for a travelling-wave silicon MZM, IHP SG13G2.
 #   make          the main job: the whole driver at 28 GBd PRBS7 PAM4, typical corner, with an eye plot
 #   make test     what CI runs: the module's tests, the generated files' checks, and signoff run
+#   make layout   the output stage's GDS from its script (build/gds/houmz_out.gds)
 # signoff (the project's sign-off command) and ngspice must be on PATH; .ci/run installs the rest.
 
 PYTHON ?= python3
+KLAYOUT ?= klayout
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all pam4 test pytest generated signoff stimulus clean
+.PHONY: all pam4 test pytest generated signoff stimulus clean layout layout-png
 
 all: pam4
 
@@ -33,8 +36,14 @@ stimulus:
 
 # every configuration in signoff/, whole; only SIGNOFF PASS is signed off, SIGNOFF OPEN lists
 # what stands in signoff/pending, and anything else fails
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+layout:
+	$(KLAYOUT) -zz -r layout/houmz_out.py
+
+layout-png: layout
+	$(KLAYOUT) -zz -r layout/houmz_out_png.py
 
 clean:
 	rm -rf build spec
