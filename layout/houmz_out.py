@@ -102,8 +102,6 @@ def place(pcell, params, x, y, mirror=False):
 
 
 class Side:
-    """x mirror for side b; shared items use sx = 1"""
-
     def __init__(self, sx, tag):
         self.sx = sx
         self.tag = tag
@@ -252,7 +250,7 @@ for side in (A, B):
     rect('M3', left, YT - 0.785, right, YT + 0.77)
     # emitter resistor below, 60 um wide for 30 mA DC (rppd 1.2 mA/um)
     w, l = RPPD['RT']
-    rx = -75.0 if side is A else -75.0
+    rx = -75.0
     bottom, upper = rppd(side, rx, YRT, w, l)
     xs = sorted((side.x(rx), side.x(rx + w)))
     rect('M4', xs[0] + 0.02, YRT + l + 0.13, xs[1] - 0.02, YT + 0.77)
@@ -461,7 +459,7 @@ for side in (A, B):
         if key == 'e':
             track = 'ea' if side is A else 'eb_bot'
             yc = E_TRACKS[track]
-            rect('M5', side.x(TRACK_END - 1.0) * -1, yc - TRACK / 2, xs[0] if side is A else xs[1], yc + TRACK / 2)
+            rect('M5', side.x(-TRACK_END + 1.0), yc - TRACK / 2, side.x(lx - 0.5), yc + TRACK / 2)
             top_y = yc + TRACK / 2
             vias('M4', 'M5', xs[0], yc - TRACK / 2, xs[1], yc + TRACK / 2)
         elif key == 'i':
