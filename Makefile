@@ -2,6 +2,7 @@
 #   make          the main job: the whole driver at 28 GBd PRBS7 PAM4, typical corner, with an eye plot
 #   make test     what CI runs: the module's tests, the generated files' checks, and signoff run
 #   make layout   the output stage's GDS from its script (build/gds/houmz_out.gds)
+#   make crossed  block and short driver benches at four crossed corners, into doc/crossed_corners.md
 # signoff (the project's sign-off command) and ngspice must be on PATH; .ci/run installs the rest.
 
 PYTHON ?= python3
@@ -10,11 +11,11 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all pam4 test pytest generated signoff stimulus clean layout layout-png
+.PHONY: all pam4 test pytest generated signoff stimulus clean layout layout-png crossed
 
 all: pam4
 
-pam4:
+pam4: layout
 	signoff sim signoff/houmz.toml pam4 --corner tt --samples 0
 	$(PYTHON) python/houmz_plot.py eye build/signoff/houmz.sim.pam4/spec/pam4/tt/pam4_24.txt \
 	    tests/cases/prbs7_pam4.json build/eye_tt.png
@@ -44,6 +45,9 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT) -zz -r layout/houmz_out_png.py
+
+crossed: layout
+	$(PYTHON) python/crossed_report.py
 
 clean:
 	rm -rf build spec

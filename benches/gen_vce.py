@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Writes benches/vce.sp, the vce bench, from the cells: one probe for every npn13G2 and every
-sg13_hv MOS in the driver, found by walking houmz_top's hierarchy in cells/*.spice.
-
-    python3 benches/gen_vce.py [--check]
-
---check compares the committed deck with a fresh one and exits 1 if they differ, so a cell
-that gains or loses a device cannot leave the bench stale. Output-stage HBTs (houmz_out) go
-into vce_out_TAG.txt, every other HBT into vce_other_TAG.txt, and each sg13_hv device's VDS
-and VGD into hv_TAG.txt, TAG lo (vgc = 0) or hi (vgc = VCC).
-"""
+"""vce bench generator"""
 import argparse
 import glob
 import os

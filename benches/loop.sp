@@ -6,7 +6,7 @@ HOUMZ loop: offset-loop and common-mode-loop phase margins from their signed ret
 * the break not under test is closed (1 pH) and its injection removed (1 aF); values change
 * by alter (alterparam's re-parse drops the deck's .option line: doc/notes/alterparam-options.md).
 * Return ratio T = -v(return)/v(injected); a positive DC return (T(0) < 0, the wrong sign)
-* prints a phase margin of 0 (DR9). The offset loop is taken at the lowest and the highest
+* prints a phase margin of 0. The offset loop is taken at the lowest and the highest
 * gain control and the worse margin printed; its unity-gain frequency at the highest control.
 .param amp=1 vgcv={vdd} lbd=1g cbd=1 lbc=1p cbc=1e-18
 .include cells/houmz_coil.spice

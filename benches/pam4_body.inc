@@ -1,5 +1,5 @@
 * HOUMZ pam4 bench body, shared by pam4.sp (maximum gain control) and pam4_lo.sp (lowest).
-* 28 GBd PRBS7 PAM4 after a lead-in at zero differential (DR2) and a calibration block.
+* 28 GBd PRBS7 PAM4 after a lead-in at zero differential and a calibration block.
 * Each swing (2.4 Vppd for eye_ratio, 2.0 Vppd for rlm) takes its first amplitude from the
 * 100 MHz gain (S21dd x amp is V3 - V0). Each PRBS7 run's V3 - V0 at the symbol centres
 * (houmz_meas swing, the same level extraction as RLM) corrects the amplitude; a run within 1 %

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Prints how long each bench of a signoff run took, from its run folders' files (DR10).
-
-    python3 python/bench_times.py build/signoff/houmz/spec
-
-A run's time is from its deck (run.sp, written when the run starts) to the last file written in
-its folder (the log or the post script's output). Per bench: runs, summed minutes (CPU, one
-thread a run) and the longest run. It reads signoff's folders and judges nothing.
-"""
+"""Each bench's run time from a signoff run"""
 import os
 import sys
 

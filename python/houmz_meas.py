@@ -1,37 +1,5 @@
 #!/usr/bin/env python3
-"""HOUMZ measurements from the waveforms an ngspice deck writes: PAM4 levels, compression, peak VCE.
-
-A waveform file is written by ngspice with
-
-    set wr_singlescale
-    set wr_vecnames
-    wrdata NAME.txt v(outp,outn) ...
-
-a header line of vector names (time first) and a row of numbers a time point. Whatever can't be
-measured raises MeasureError; the command line then prints no figure and exits non-zero.
-
-Command line (a signoff bench's post script; run from the project root, waveforms in $SIGNOFF_DIR):
-
-    houmz_meas.py pam4 --wave NAME --pattern JSON --target VPPD [--figures rlm,eye_ratio] [--prefix X]
-                       [--column V] [--delay-ui MIN MAX] [--tolerance 0.02] [--t0-check]
-        prints [X_]swing_vppd and those of [X_]rlm, [X_]rlm_fit, [X_]eye_ratio, [X_]overshoot_pct
-        asked for; only the swing when the swing misses the target. rlm takes each level as the
-        mean of its symbols' samples, so it includes the pattern's inter-symbol interference;
-        rlm_fit takes the levels from a fit with linear terms in the neighbouring symbols;
-        overshoot_pct is the largest excursion past V3 or V0 over (V3 - V0) / 2, in percent.
-    houmz_meas.py swing --wave NAME --pattern JSON --raw OUT [--column V] [--delay-ui MIN MAX]
-        writes V3 - V0 at the symbol centres as an ngspice ASCII raw file (vector swing) for the
-        deck to load and correct its amplitude once; prints a plain line, no figure.
-    houmz_meas.py p1db --amps NAME --freq HZ [--periods N] [--prefix X] [--column V] [--t0-check]
-        NAME lists 'WAVEFILE AMPLITUDE' a line, amplitudes ascending; prints [X_]swing_p1db_vppd.
-    houmz_meas.py vce --wave NAME [NAME ...] [--figure vce_peak_v] [--column V] [--abs] [--smallest] [--t0-check]
-        every column but time and V is a VCE; prints the largest (or smallest) of each file with its
-        vector name, then the figure over all files.
-
---column is the differential output (default v(outp,outn)); --t0-check refuses a run whose output
-at t = 0 is over 20 mV (DR2: a pattern's first symbol stored as offset by the offset loop).
---dir takes the place of $SIGNOFF_DIR when run by hand.
-"""
+"""HOUMZ waveform measurements"""
 import argparse
 import json
 import math
@@ -40,7 +8,7 @@ import sys
 
 import numpy as np
 
-T0_LIMIT = 0.020        # V, DR2
+T0_LIMIT = 0.020        # V at t = 0: a pattern stored as offset by the offset loop
 STEPS_PER_UI = 32       # sampling-phase search resolution
 
 
@@ -96,12 +64,12 @@ def read_wave(path, column):
 
 
 def check_t0(t, v, path):
-    """DR2: the output must start at zero differential."""
+    """The output must start at zero differential."""
     if t[0] != 0:
         raise MeasureError(f"{path}: the waveform starts at {t[0]:g} s, not at t = 0")
     if abs(v[0]) > T0_LIMIT:
         raise MeasureError(f"{path}: output is {v[0] * 1e3:.1f} mV at t = 0, over {T0_LIMIT * 1e3:.0f} mV: "
-                           "the pattern is not at zero through the operating point (DR2)")
+                           "the pattern is not at zero through the operating point")
 
 
 # ---------------------------------------------------------------- PAM4 levels (802.3bs 120D.3.1.2)
@@ -330,9 +298,19 @@ def _figures(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="HOUMZ measurements from ngspice wrdata waveforms")
+    parser = argparse.ArgumentParser(
+        description="HOUMZ measurements from ngspice wrdata waveforms (set wr_singlescale, wr_vecnames): "
+                    "a header of vector names, time first, then a row a time point. A figure prints as "
+                    "'name = value'; what can't be measured prints no figure and exits 1.")
     commands = parser.add_subparsers(dest="command", required=True)
-    pam4 = commands.add_parser("pam4", help="RLM, eye ratio and swing of a PAM4 waveform")
+    pam4 = commands.add_parser(
+        "pam4", help="RLM, eye ratio and swing of a PAM4 waveform",
+        description="Prints swing_vppd (V3 - V0 at the symbol centres) and the figures asked for, only when "
+                    "the swing is within the tolerance of the target. rlm takes each level as the mean of "
+                    "its symbols' samples (IEEE 802.3bs clause 120D.3.1.2), so it includes the pattern's "
+                    "inter-symbol interference; rlm_fit takes the levels from a fit with linear terms in "
+                    "the neighbouring symbols; overshoot_pct is the largest excursion past V3 or V0 over "
+                    "(V3 - V0) / 2; eye_ratio is the smallest eye over (V3 - V0) / 3.")
     pam4.add_argument("--wave", required=True)
     pam4.add_argument("--pattern", required=True, help="the pattern's JSON (ui_s, t_first_s, symbols)")
     pam4.add_argument("--target", required=True, type=float, help="swing V3 - V0 the run was set to, Vppd")
@@ -348,14 +326,16 @@ def main(argv=None):
     p1.add_argument("--amps", required=True, help="file of lines 'WAVEFILE AMPLITUDE', amplitudes ascending")
     p1.add_argument("--freq", required=True, type=float)
     p1.add_argument("--periods", type=int, help="whole periods at the end of each waveform (default: all)")
-    vce = commands.add_parser("vce", help="largest VCE of every column but time and the output")
+    vce = commands.add_parser("vce", help="largest (or smallest) VCE over every column but time and the output, "
+                                          "over every file named")
     vce.add_argument("--wave", required=True, nargs="+", help="one file or more; the figure is taken over all")
     vce.add_argument("--figure", default="vce_peak_v")
     vce.add_argument("--smallest", action="store_true", help="smallest value in place of the largest")
     vce.add_argument("--abs", action="store_true", help="largest magnitude (VGD of a MOS)")
     for command in (pam4, sw, p1, vce):
         command.add_argument("--column", default="v(outp,outn)", help="the differential output")
-        command.add_argument("--t0-check", action="store_true", help="refuse an output over 20 mV at t = 0")
+        command.add_argument("--t0-check", action="store_true",
+                             help="refuse an output over 20 mV at t = 0 (a pattern stored as offset)")
         command.add_argument("--dir", help="the run folder, in place of $SIGNOFF_DIR")
         if command in (pam4, p1):
             command.add_argument("--prefix", default="")

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Small PNG plots for the HOUMZ datasheet, from the waveforms a bench writes in its run folder.
-
-    python3 python/houmz_plot.py eye WAVE PATTERN_JSON OUT.png [--title T]
-
-eye: folds the differential output at the termination over two unit intervals, aligned at the
-delay that houmz_meas finds, and marks the four levels. Raises on any unreadable input.
-"""
+"""HOUMZ datasheet plots"""
 import argparse
 import json
 import sys

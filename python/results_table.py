@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the README's table of results from a signoff run's spec/values.csv.
-
-    python3 python/results_table.py RUN_FOLDER RUN_NAME [--readme README.md]
-
-RUN_FOLDER is the run's output folder (build/signoff/houmz after `signoff run
-signoff/houmz.toml`); RUN_NAME names that run in the table's caption. Each row of the locked
-limits file and of signoff/houmz.toml gets its limit, its worst value over every corner and sample with
-where it fell, whether it is met, and the netlist it was measured on. The table goes
-between the README's 'results:begin' and 'results:end' markers; a row with no value is written
-as not measured; a value that is not a number or a missing marker fails (nothing is written).
-"""
+"""README results table from a signoff run"""
 import argparse
 import csv
 import os

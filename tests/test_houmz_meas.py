@@ -1,4 +1,4 @@
-"""Known-answer tests of the measurement module (python/houmz_meas.py) and of the PAM4 stimuli."""
+"""Measurement module tests"""
 import json
 import math
 import os

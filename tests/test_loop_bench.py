@@ -1,6 +1,4 @@
-"""The loop bench wires the driver itself (it needs breaks inside houmz_top); these tests hold its
-wiring equal to cells/houmz_top.spice, net for net, apart from the two breaks it declares
-and the bench's own lines (xtl*)."""
+"""Loop bench wiring tests"""
 import pathlib
 import re
 

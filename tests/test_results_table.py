@@ -1,5 +1,4 @@
-"""results_table picks each row's worst value over the corners: the least against a minimum, the
-greatest against a maximum, whichever order the corners come in."""
+"""Results table tests"""
 import sys
 from pathlib import Path
 

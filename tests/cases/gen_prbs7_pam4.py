@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the PAM4 stimuli of the HOUMZ benches. Deterministic: two runs give identical files.
-
-    python3 tests/cases/gen_prbs7_pam4.py [--out DIR]      (default: the folder of this script)
-
-prbs7_pam4.json, prbs7_pam4_pwl.inc: 28 GBd PRBS7 PAM4, built as 802.3bs builds PRBS13Q from
-PRBS13. PRBS7 is x^7 + x^6 + 1 with its register seeded all ones, b[n] = b[n-6] xor b[n-7],
-the seed not sent (the stream starts 0 0 0 0 0 0 1). Two periods (254 bits) are taken in pairs,
-the first bit of a pair the MSB, and Gray coded 00 -> 0, 01 -> 1, 11 -> 2, 10 -> 3: 127 symbols,
-one period of the symbol pattern, each level 31 or 32 times.
-steps_pam4.json, steps_pam4_pwl.inc: a burst of 0-3-0 steps for the vce bench (long runs,
-square waves, isolated symbols and alternation at full swing).
-
-Each pattern follows a lead-in held at zero differential (the mid level between 1 and 2) from
-t = 0, so the operating point and the offset loop see no signal (DR2), and a calibration block
-of 12 symbols 3 then 12 symbols 0, whose settled levels the decks read to correct the input
-amplitude once; the JSON's symbols and t_first_s are those of the pattern after it. 'Vpat pat 0' is
-normalised: symbols 0..3 are -1, -1/3, +1/3, +1; the bench scales it to the swing it needs.
-Edges are linear ramps of 10 ps (8 ps 10-90 %) centred on the symbol boundaries; the level is
-held after the last symbol.
-"""
+"""HOUMZ PAM4 stimuli"""
 import argparse
 import json
 import os
