@@ -1,9 +1,9 @@
-HOUMZ OUT block: operating point and small-signal gain
-.param vin_cm=1.58
+HOUMZ OUT block: operating point, gain, stack split and VCE window
+.param vin_cm=1.58 step=0.1425
 .include benches/houmz_line.inc
 VCCO vcco 0 {vcco}
-VIP sip 0 dc {vin_cm} ac 0.5 pulse({vin_cm-0.1425} {vin_cm+0.1425} 100p 8p 8p 27.7p 285.7p)
-VIN sin 0 dc {vin_cm} ac -0.5 pulse({vin_cm+0.1425} {vin_cm-0.1425} 100p 8p 8p 27.7p 285.7p)
+VIP sip 0 dc {vin_cm} ac 0.5 pulse({vin_cm-step} {vin_cm+step} 200p 8p 8p 270p 1n)
+VIN sin 0 dc {vin_cm} ac -0.5 pulse({vin_cm+step} {vin_cm-step} 200p 8p 8p 270p 1n)
 RSP sip ip 15
 RSN sin in 15
 IB vcco ib 100u
@@ -17,19 +17,28 @@ XTB on tpb houmz_line50
 RT tpa tpb 100
 .control
 set num_threads=1
+
+* hold ecm at 0.70 V, as the CM loop does in the driver
+let cm = 1.58
+repeat 4
+ alter vip dc = cm
+ alter vin dc = cm
+ op
+ let cm = cm + 0.70 - v(ecm)
+end
+alter vip dc = cm
+alter vin dc = cm
+set incm = "$&cm"
 op
-print v(ecm) v(xout.ea) v(xout.c1a) v(xout.b2a) v(xout.c2a) v(xout.b3a) v(op) v(xout.t2) v(xout.t3) v(xout.b2m) v(xout.b3m) v(xout.tb)
-print i(VCCO) @q.xout.xq1a1.qnpn13g2[ic]
-let vce1 = v(xout.c1a)-v(xout.ea)
-let vce2 = v(xout.c2a)-v(xout.c1a)
-let vce3 = v(op)-v(xout.c2a)
-print vce1 vce2 vce3
-print v(xout.xa) v(xout.ya1) v(xout.ya2) v(xout.exa) v(xout.eya) v(xout.ch)
+echo "input common mode $incm V, ecm $&v(ecm) V, tail $&@q.xout.xq1a1.qnpn13g2[ic] A a unit"
+print v(xout.c1a) v(xout.b2a) v(xout.c2a) v(xout.b3a) v(op) v(xout.t2) v(xout.t3) v(xout.b2m) v(xout.b3m)
+
+* gain and upper-base ratios
 ac dec 20 1e8 100e9
 let g = v(tpa,tpb)
 let gdb = db(mag(g))
 meas ac g1g find gdb at=1e9
-meas ac gmax max gdb
+meas ac g100m find gdb at=1e8
 let g3 = g1g-3
 meas ac bw when gdb=g3 fall=last
 let gb2 = v(xout.b2a,xout.b2b)/v(op,on)
@@ -46,6 +55,30 @@ meas ac r2h find m2 at=14e9
 meas ac r3h find m3 at=14e9
 let ke = mag(v(xout.ea,xout.eb)/v(op,on))
 meas ac k find ke at=1e9
+
+* input step for 2.4 Vppd settled at the termination
+let st = 0.6/10^(g100m/20)
+set stv = "$&st"
+let low = $incm - st
+let high = $incm + st
+alter vip pulse = [ $&low $&high 200p 8p 8p 270p 1n ]
+alter vin pulse = [ $&high $&low 200p 8p 8p 270p 1n ]
+
+* correct the step twice from settled runs
+repeat 2
+tran 0.5p 560p
+let vd = v(tpa)-v(tpb)
+meas tran v3 avg vd from=400p to=470p
+meas tran v0 avg vd from=150p to=195p
+let st = $stv*2.4/(v3-v0)
+let low = $incm - st
+let high = $incm + st
+alter vip pulse = [ $&low $&high 200p 8p 8p 270p 1n ]
+alter vin pulse = [ $&high $&low 200p 8p 8p 270p 1n ]
+set stv = "$&st"
+end
+
+* rest and step at the low, nominal and high rail
 foreach vc 4.75 5.0 5.25
  alter vcco dc = $vc
  op
@@ -53,30 +86,46 @@ foreach vc 4.75 5.0 5.25
  let vce2 = v(xout.c2a)-v(xout.c1a)
  let vce3 = v(op)-v(xout.c2a)
  let vceh = v(xout.ch)-v(xout.tb)
- let vcef = v(xout.t3)-v(xout.t2)
- echo "vcco $vc: vce1 $&vce1 vce2 $&vce2 vce3 $&vce3 helper $&vceh follower $&vcef t2 $&v(xout.t2) ic1 $&@q.xout.xq1a1.qnpn13g2[ic]"
+ let vcef = v(xout.cf2)-v(xout.t2)
+ echo "rest at vcco $vc: stack $&vce1 $&vce2 $&vce3 helper $&vceh follower $&vcef t2 $&v(xout.t2) t3 $&v(xout.t3)"
+ tran 0.5p 560p
+ let vd = v(tpa)-v(tpb)
+ meas tran v3 avg vd from=400p to=470p
+ meas tran v0 avg vd from=150p to=195p
+ let swing = v3-v0
+ let q1a = v(xout.c1a)-v(xout.ea)
+ let q2a = v(xout.c2a)-v(xout.c1a)
+ let q3a = v(op)-v(xout.c2a)
+ let q1b = v(xout.c1b)-v(xout.eb)
+ let q2b = v(xout.c2b)-v(xout.c1b)
+ let q3b = v(on)-v(xout.c2b)
+ let qta = v(xout.ea)-v(xout.eta)
+ let qtb = v(xout.eb)-v(xout.etb)
+ let qx1a = v(xout.xa)-v(xout.exa)
+ let qx1b = v(xout.xb)-v(xout.exb)
+ let qx2a = v(xout.b2a)-v(xout.xa)
+ let qx2b = v(xout.b2b)-v(xout.xb)
+ let qy1a = v(xout.ya1)-v(xout.eya)
+ let qy1b = v(xout.yb1)-v(xout.eyb)
+ let qy2a = v(xout.ya2)-v(xout.ya1)
+ let qy2b = v(xout.yb2)-v(xout.yb1)
+ let qy3a = v(xout.b3a)-v(xout.ya2)
+ let qy3b = v(xout.b3b)-v(xout.yb2)
+ let qtx = v(xout.exa)-v(xout.etxa)
+ let qty = v(xout.eya)-v(xout.etya)
+ let qh = v(xout.ch)-v(xout.tb)
+ let qf = v(xout.cf2)-v(xout.t2)
+ echo "step at vcco $vc: settled swing $&swing V"
+ foreach d q1a q2a q3a
+  meas tran s3 avg $d from=400p to=470p
+  meas tran s0 avg $d from=150p to=195p
+  echo "  settled $d $&s0 $&s3"
+ end
+ foreach d q1a q2a q3a q1b q2b q3b qta qtb qx1a qx1b qx2a qx2b qy1a qy1b qy2a qy2b qy3a qy3b qtx qty qh qf
+  meas tran hi max $d from=120p
+  meas tran lo min $d from=120p
+  echo "  $d max $&hi min $&lo"
+ end
 end
-alter vcco dc = 5.0
-tran 0.5p 700p
-let v1 = v(xout.c1a)-v(xout.ea)
-let v2 = v(xout.c2a)-v(xout.c1a)
-let v3 = v(op)-v(xout.c2a)
-let w1 = v(xout.c1b)-v(xout.eb)
-let w2 = v(xout.c2b)-v(xout.c1b)
-let w3 = v(on)-v(xout.c2b)
-let y3 = v(xout.b3a)-v(xout.ya2)
-meas tran v1max max v1 from=150p
-meas tran v2max max v2 from=150p
-meas tran v3max max v3 from=150p
-meas tran v1min min v1 from=150p
-meas tran v2min min v2 from=150p
-meas tran v3min min v3 from=150p
-meas tran w1max max w1 from=150p
-meas tran w2max max w2 from=150p
-meas tran w3max max w3 from=150p
-meas tran y3max max y3 from=150p
-let vd = v(tpa)-v(tpb)
-meas tran smax max vd from=150p
-meas tran smin min vd from=150p
 .endc
 .end
