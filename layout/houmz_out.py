@@ -5,7 +5,7 @@ import sys
 
 import pya
 
-# device sizes (cells/houmz_out.spice as at 681497e)
+# device sizes (cells/houmz_out.spice as at d7e0fa3)
 NPN = {
     'Q1': 8, 'Q2': 10, 'Q3': 10, 'QT': 10,
     'QX1': 2, 'QX2': 2, 'QTX': 2,
@@ -15,20 +15,23 @@ NPN = {
 COPIES = {'Q1': 4, 'Q2': 3, 'Q3': 3, 'QT': 2}
 RPPD = {
     'RBT': (25, 4.54), 'RE': (40, 0.9), 'REA': (2, 7.4), 'RT': (60, 0.73),
-    'RR': (1, 9.79), 'RRC': (1, 19.1), 'RH': (1, 3.6), 'RPD': (1, 7.4),
-    'RXE': (2, 0.86), 'RX2': (4, 1.27), 'RTX': (6, 0.73),
-    'RYE': (6, 0.61), 'RY3': (6, 1.6), 'RTY': (15, 0.73),
-    'RB2': (1, 3.6), 'RB3': (1, 3.6),
-    'RLT': (30, 4.45), 'RD1': (1, 12.4), 'RD2': (1, 12.2), 'RCF2': (8, 1.27), 'RLB': (2, 21.3),
+    'RR': (1, 7.0), 'RRC': (1, 19.1), 'RH': (1, 3.6), 'RPD': (1, 7.4),
+    'RXE': (2, 1.7), 'RX2': (4, 0.97), 'RTX': (6, 0.73),
+    'RYE': (6, 0.9), 'RY3': (6, 1.6), 'RTY': (15, 0.73),
+    'RB2': (1, 3.6), 'RB3': (1, 3.6), 'RB3D': (1, 60),
+    'RLT': (30, 2.3), 'RPT': (20, 15.4), 'RD1': (1, 12.4), 'RD2': (1, 12.2), 'RCF2': (8, 1.27),
+    'RLB': (2, 21.3),
 }
-CMIM = {'CB2M': 20, 'CB3M': 20, 'CN2': 20, 'CT3': 30, 'CT2': 30, 'CD2': 10, 'CD3': 5}
+RSIL = {'RRS': (0.5, 52)}
+CMIM = {'CB2M': 20, 'CB3M': 20, 'CN2': 20, 'CT3': 30, 'CT2': 30, 'CD2': 17.5, 'CD3': 8}
 
-# wire widths from the kit's limits (Metal2-5 2 mA/um, TopMetal1 15 mA/um, Via 0.4 mA,
-# TopVia1 1.4 mA, rppd 1.2 mA/um)
+# wire widths from the kit's maximum current densities (Metal2-5 2 mA/um, TopMetal1 15 mA/um,
+# Via1-4 0.4 mA, TopVia1 1.4 mA; rppd 1.2 mA/um)
 TRACK = 4.0         # Metal5 under TopMetal1: 54 mA peak needs 3.6 um of TopMetal1
 LANE = 1.0          # signal and bias lanes, 2 mA at most
 GND_LANE = 12.0     # periphery return, about 22 mA of aux tails, ladder and reference
-HEAVY_TRACK = {'t3': 11.0, 'vcco': 11.0, 't2': 5.0, 'gnd': 12.0, 'tb': 1.0}
+# vcco and t3 carry the 44 mA of RLT (22 mA into RPT, 15 mA of top-base loads, 7 mA of QF2)
+HEAVY_TRACK = {'t3': 22.0, 'vcco': 22.0, 't2': 5.0, 'gnd': 12.0, 'tb': 1.0}
 
 L = {'M1': (8, 0), 'V1': (19, 0), 'M2': (10, 0), 'V2': (29, 0), 'M3': (30, 0), 'V3': (49, 0),
      'M4': (50, 0), 'V4': (66, 0), 'M5': (67, 0), 'TV1': (125, 0), 'TM1': (126, 0)}
@@ -141,9 +144,9 @@ def npn_width(nx):
     return 1.85 * (nx - 1) + 6.7
 
 
-# rppd: Metal3 pads at both heads, returned as (bottom, top) in cell coordinates
-def rppd(side, x, y, w, l):
-    place('rppd', {'w': f'{w}u', 'l': f'{l}u'}, side.x(x), y, mirror=side.sx < 0)
+# rppd or rsil: Metal3 pads at both heads, returned as (bottom, top) in cell coordinates
+def rppd(side, x, y, w, l, pcell='rppd'):
+    place(pcell, {'w': f'{w}u', 'l': f'{l}u'}, side.x(x), y, mirror=side.sx < 0)
     grow = max(0.0, (2.6 - w) / 2)
     xs = sorted((side.x(x + 0.02 - grow), side.x(x + w - 0.02 + grow)))
     bottom = (xs[0], y - 1.6, xs[1], y - 0.13)
@@ -151,6 +154,19 @@ def rppd(side, x, y, w, l):
     for pad in (bottom, upper):
         stack('M1', 'M3', *pad)
     return bottom, upper
+
+
+# the same turned a quarter to lie along x, body leftwards from x; returns (left, right)
+def rppd_flat(x, y, w, l, pcell='rppd'):
+    cell = ly.create_cell(pcell, 'SG13_dev', {'w': f'{w}u', 'l': f'{l}u'})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(snap(x), snap(y)))))
+    grow = max(0.0, (2.6 - w) / 2)
+    y0, y1 = y + 0.02 - grow, y + w - 0.02 + grow
+    right = (x + 0.13, y0, x + 1.6, y1)
+    left = (x - l - 1.6, y0, x - l - 0.13, y1)
+    for pad in (left, right):
+        stack('M1', 'M3', *pad)
+    return left, right
 
 
 def cmim(side, x, y, size):
@@ -336,12 +352,13 @@ AUX = [
 ]
 SHARED = [
     ('rppd', 'RXE', ('exa', 'exb')), ('rppd', 'RYE', ('eya', 'eyb')),
-    ('npn', 'QR', ('cr', 'tb', 'er')), ('rppd', 'RR', ('er', 'gnd')), ('rppd', 'RRC', ('ib', 'cr')),
+    ('npn', 'QR', ('cr', 'tb', 'er')), ('rsil', 'RRS', ('er', 'er2')), ('rppd', 'RR', ('er2', 'gnd')),
+    ('rppd', 'RRC', ('ib', 'cr')),
     ('npn', 'QH', ('ch', 'ib', 'tb')), ('rppd', 'RH', ('t2', 'ch')), ('rppd', 'RPD', ('tb', 'gnd')),
     ('rppd', 'RD1', ('vcco', 'n2')), ('rppd', 'RD2', ('n2', 'xd')),
     ('npn', 'QD3', ('xd', 'xd', 'xd2')), ('npn', 'QD2', ('xd2', 'xd2', 'xd1')), ('npn', 'QD1', ('xd1', 'xd1', 'gnd')),
     ('npn', 'QF2', ('cf2', 'n2', 't2')), ('rppd', 'RCF2', ('t3', 'cf2')), ('rppd', 'RLB', ('t2', 'gnd')),
-    ('rppd', 'RLT', ('vcco', 't3')),
+    ('rppd', 'RLT', ('vcco', 't3')), ('rppd', 'RPT', ('t3', 'gnd')), ('rppd', 'RB3D', ('b3m', 'gnd')),
 ]
 CAPS = [('CD3', 'b3a'), ('CD2', 'b2a'), ('CB3M', 'b3m'), ('CT3', 't3'), ('CT2', 't2'),
         ('CN2', 'n2'), ('CB2M', 'b2m'), ('CD2', 'b2b'), ('CD3', 'b3b')]
@@ -358,7 +375,7 @@ def side_net(net, tag):
 def width(kind, name):
     if kind == 'npn':
         return npn_width(NPN[name])
-    return max(RPPD[name][0], 2.6) + 0.4
+    return max({**RPPD, **RSIL}[name][0], 2.6) + 0.4
 
 
 # columns left to right: side a's aux pairs, the shared devices, side b's mirrored
@@ -382,7 +399,7 @@ ROW_RIGHT = x
 ROW_LEFT = columns[0][0]
 
 CHANNEL_TOP = GND_Y - TRACK - 1.5
-order = ['vcco', 't3', 't2', 'tb', 'ib', 'ecm', 'n2', 'xd', 'xd2', 'xd1', 'cf2', 'cr', 'er', 'ch',
+order = ['vcco', 't3', 't2', 'tb', 'ib', 'ecm', 'n2', 'xd', 'xd2', 'xd1', 'cf2', 'cr', 'er', 'er2', 'ch',
          'b2m', 'b3m', 'in', 'ip', 'ea', 'eb', 'b2a', 'b2b', 'b3a', 'b3b', 'xa', 'xb', 'exa', 'exb',
          'ya1', 'yb1', 'ya2', 'yb2', 'eya', 'eyb', 'etxa', 'etxb', 'etya', 'etyb', 'gnd']
 track_y = {}
@@ -419,9 +436,9 @@ for x, kind, name, nets in columns:
             stub(net, x0 + order_k * third + 0.15, x0 + (order_k + 1) * third - 0.15, p[1], p[3])
         row_bottom = min(row_bottom, ROW_TOP - 3.78 - 3.33)
     else:
-        w, l = RPPD[name]
+        w, l = {**RPPD, **RSIL}[name]
         y0 = ROW_TOP - l - 1.6
-        bottom, upper = rppd(A, x + 0.2 + max(0.0, (2.6 - w) / 2), y0, w, l)
+        bottom, upper = rppd(A, x + 0.2 + max(0.0, (2.6 - w) / 2), y0, w, l, kind)
         half = (upper[2] - upper[0]) / 2
         if half < 0.6:
             raise ValueError(f'{name} too narrow for two stubs')
