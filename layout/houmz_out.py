@@ -241,6 +241,19 @@ for i, kind in enumerate(ORDER):
     rect('M2', x0, ybase - 0.5, x0 + 1.0, Y1 - 1.05)
     vias('M2', 'M3', x0, ybase - 0.5, x0 + 1.0, ybase + 0.5)
 
+# dummies at both ends of the bottom pair, every terminal on a substrate tap; signoff's LVS
+# drops them as shorted devices. The tap stands in for the ground bus, which the lanes block here.
+for side in (A, B):
+    pads = npn(side, Q1_X0 - Q1_PITCH + 3.35, Y1, NPN['Q1'])
+    edge = pads['e'][0] if side is A else pads['e'][2]
+    bar = sorted((edge - side.sx * 0.7, edge + side.sx * 0.2))
+    rect('M3', bar[0], Y1 - 2.2, bar[1], Y1 + 2.42)
+    tap = sorted((side.x(-103.5), side.x(-101.0)))
+    place('ptap1', {'w': '2.5u', 'l': '1u'}, tap[0], Y1 - 0.5)
+    stack('M1', 'M3', tap[0] + 0.08, Y1 - 0.39, tap[1] - 0.08, Y1 + 0.39)
+    link = sorted((side.x(-101.2), bar[0] if side is A else bar[1]))
+    rect('M3', link[0], Y1 - 0.39, link[1], Y1 + 0.39)
+
 # tails below the emitter channel, 2 units of Nx=10 a side
 YT = Y1 - 28.0
 T_LEFT = -72.0

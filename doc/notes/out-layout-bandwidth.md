@@ -1,20 +1,32 @@
 # OUT: the first drawn layout costs bandwidth
 
 Symptom: with the output stage extracted (capacitance only), the whole driver's ac bench at tt
-gives a 3 dB bandwidth of 30.42 GHz against 35.78 GHz on the schematic, and its peaking falls
-from 0.26 dB to none; the 1 GHz gain is 22.76 dB in both. OUT alone (out_gain, extracted)
-reaches 23.9 GHz at tt and 17.4 GHz at ss_hot, against 33.4 and 23.7 GHz on the schematic, while
-its 1 GHz gain is unchanged (12.76 dB at tt, 11.92 dB at ss_hot). S11 does not move (-17.80 dB,
-s11 bench, tt).
+gave a 3 dB bandwidth of 30.42 GHz against 35.78 GHz on the schematic, and its peaking fell
+from 0.26 dB to none; the 1 GHz gain was 22.76 dB in both. OUT alone (out_gain, extracted)
+reached 23.9 GHz at tt and 17.4 GHz at ss_hot, against 33.4 and 23.7 GHz on the schematic, while
+its 1 GHz gain was unchanged (12.76 dB at tt, 11.92 dB at ss_hot). S11 did not move (-17.80 dB,
+s11 bench, tt). These figures are for the schematic before d7e0fa3.
 
-Cause: the first layout (layout/houmz_out.py as first committed on the layout branch) brings
-every auxiliary, reference and ladder net to a periphery row through one channel of Metal5
-tracks, about 480 um wide. The auxiliary paths to the upper bases (b2a, b3a and their
-cascodes), the degeneration taps and the cross-coupled emitter resistors RXE and RYE carry
-100 to 300 um of wire each, and b2a and b3a reach the main stack by lanes at its sides. The
-upper bases then lag the outputs, and their collector capacitors C_D were tuned without this
-load.
+With the schematic of d7e0fa3 (larger C_D, new taps) drawn on the same floorplan, the loss is
+smaller but still above the aim of 15 % at ss_hot:
+
+| run | corner | schematic | extracted |
+|---|---|---|---|
+| out_gain, bandwidth | tt | 42.2 GHz | 32.5 GHz |
+| out_gain, bandwidth | ss_hot | 31.8 GHz | 24.0 GHz |
+| out_gain, bandwidth | ff_cold | 51.7 GHz | 39.4 GHz |
+| ac (whole driver), bandwidth | tt | 41.3 GHz | 35.6 GHz |
+| ac (whole driver), bandwidth | ss_hot | 29.2 GHz | 25.1 GHz |
+
+The 1 GHz gain moves by less than 0.01 dB in every run.
+
+Cause: the floorplan brings every auxiliary, reference and ladder net to a periphery row through
+one channel of Metal5 tracks, about 480 um wide. The extracted netlist puts 107 to 120 fF of
+wiring on each upper base (b2a, b2b, b3a, b3b), against the 100 fF of C_D on the top bases, so the
+top bases lag the outputs. The wiring on c1a, c1b, ea and eb (200 to 270 fF) sits on nodes of a
+few ohms and costs little.
 
 Fix: not made yet. Place each side's auxiliary pairs beside the main stack at the height of the
-base they drive, so b2a and b3a stay short, and keep RXE and RYE between the two sides' pairs;
-then retune C_D on the extracted netlist.
+base they drive, with their loads and C_D between them and the stack, so the upper bases carry
+tens of um of wire instead of hundreds, and keep only the shared reference and ladder in the
+bottom row.
