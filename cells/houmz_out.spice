@@ -30,24 +30,25 @@ XRE ea eb gnd rppd w=40u l=0.9u
 XREA ea ecm gnd rppd w=2u l=7.4u
 XREB eb ecm gnd rppd w=2u l=7.4u
 
-* tails: 31.6 mA each, 1.6 mA a stripe
+* tails: 32 mA each, 1.6 mA a stripe; 2.2 ohm (70 mV) keeps their VCE off the knee at the low
+* instant of the bottom emitters
 XQTA ea tb eta gnd npn13G2 Nx=10 m=2
 XQTB eb tb etb gnd npn13G2 Nx=10 m=2
-XRTA eta gnd gnd rppd w=60u l=0.73u
-XRTB etb gnd gnd rppd w=60u l=0.73u
+XRTA eta gnd gnd rppd w=120u l=0.74u
+XRTB etb gnd gnd rppd w=120u l=0.74u
 
 * tail reference
 XQR cr tb er gnd npn13G2 Nx=1
-* 0.74 kohm rsil in series with 1.9 kohm rppd: the rsil's temperature coefficient cancels the
-* falling VBE difference between reference and tails, so the tails hold 31.6 mA within 2 % from
+* 0.74 kohm rsil in series with 1.2 kohm rppd: the rsil's temperature coefficient cancels the
+* falling VBE difference between reference and tails, so the tails hold 32 mA within 1 % from
 * 0 to 95 C (29.3 to 32.3 mA with rppd alone)
 XRRS er er2 gnd rsil w=0.5u l=52u
-XRR er2 gnd gnd rppd w=1u l=7.0u
+XRR er2 gnd gnd rppd w=1u l=4.35u
 * 5 kohm: keeps the reference's VCE off two VBE
 XRRC ib cr gnd rppd w=1u l=19.1u
 XQH ch ib tb gnd npn13G2 Nx=1
-* 1 kohm: the helper stays off saturation at low beta (1.5 kohm left it at 0.45 V, ss_hot)
-XRH t2 ch gnd rppd w=1u l=3.6u
+* 1.1 kohm: the helper's VCE stays within 0.54 to 1.39 V over the corners and rails
+XRH t2 ch gnd rppd w=1u l=4.0u
 * 2 kohm: 0.5 mA keeps the helper on
 XRPD tb gnd gnd rppd w=1u l=7.4u
 
@@ -64,8 +65,9 @@ XRX2A t2 b2a gnd rppd w=4u l=0.97u
 XRX2B t2 b2b gnd rppd w=4u l=0.97u
 XQTXA exa tb etxa gnd npn13G2 Nx=2
 XQTXB exb tb etxb gnd npn13G2 Nx=2
-XRTXA etxa gnd gnd rppd w=6u l=0.73u
-XRTXB etxb gnd gnd rppd w=6u l=0.73u
+* aux tails at the main tails' density and drop
+XRTXA etxa gnd gnd rppd w=12u l=0.73u
+XRTXB etxb gnd gnd rppd w=12u l=0.73u
 
 * auxiliary path to the top bases: 7.5 mA a side
 XQY1A ya1 in  eya gnd npn13G2 Nx=5
@@ -80,8 +82,8 @@ XRY3A t3 b3a gnd rppd w=6u l=1.6u
 XRY3B t3 b3b gnd rppd w=6u l=1.6u
 XQTYA eya tb etya gnd npn13G2 Nx=5
 XQTYB eyb tb etyb gnd npn13G2 Nx=5
-XRTYA etya gnd gnd rppd w=15u l=0.73u
-XRTYB etyb gnd gnd rppd w=15u l=0.73u
+XRTYA etya gnd gnd rppd w=30u l=0.73u
+XRTYB etyb gnd gnd rppd w=30u l=0.73u
 
 * upper-base common modes for the cascode bases
 XRB2A b2a b2m gnd rppd w=1u l=3.6u
@@ -94,10 +96,10 @@ XRB3D b3m gnd gnd rppd w=1u l=60u
 XCB2M b2m gnd cap_cmim w=20u l=20u
 XCB3M b3m gnd cap_cmim w=20u l=20u
 
-* top tap: 22 ohm from VCCO and 204 ohm to ground (20 mA). The pull-down makes t3 follow 0.9 of
+* top tap: 21 ohm from VCCO and 204 ohm to ground (20 mA). The pull-down makes t3 follow 0.9 of
 * VCCO and takes part of its drop off the rppd tolerance, so the top device shares the rail's
 * and Rbt's changes with the lower two
-XRLT vcco t3 gnd rppd w=30u l=2.3u
+XRLT vcco t3 gnd rppd w=30u l=2.15u
 XRPT t3 gnd gnd rppd w=20u l=15.4u
 XCT3 t3 gnd cap_cmim w=30u l=30u
 

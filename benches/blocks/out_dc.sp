@@ -78,6 +78,25 @@ alter vin pulse = [ $&high $&low 200p 8p 8p 270p 1n ]
 set stv = "$&st"
 end
 
+* static PAM4 levels at 2.0 Vppd, the corner's own rail
+let a = $stv*2.0/2.4
+set av = "$&a"
+foreach level 0 1 2 3
+ let vp = $incm + (2*$level - 3)*$av/3
+ let vm = $incm - (2*$level - 3)*$av/3
+ alter vip dc = vp
+ alter vin dc = vm
+ op
+ let out = v(tpa)-v(tpb)
+ set o$level = "$&out"
+end
+let es0 = ($o1 - $o0)/($o3 - $o0)*3
+let es1 = ($o2 - $o1)/($o3 - $o0)*3
+let es2 = ($o3 - $o2)/($o3 - $o0)*3
+echo "static levels $o0 $o1 $o2 $o3, spacing ratios $&es0 $&es1 $&es2"
+alter vip dc = $incm
+alter vin dc = $incm
+
 * rest and step at the low, nominal and high rail
 foreach vc 4.75 5.0 5.25
  alter vcco dc = $vc
