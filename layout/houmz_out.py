@@ -5,7 +5,7 @@ import sys
 
 import pya
 
-# device sizes (cells/houmz_out.spice as at d7e0fa3)
+# device sizes (cells/houmz_out.spice as at 9f23d53)
 NPN = {
     'Q1': 8, 'Q2': 10, 'Q3': 10, 'QT': 10,
     'QX1': 2, 'QX2': 2, 'QTX': 2,
@@ -14,12 +14,12 @@ NPN = {
 }
 COPIES = {'Q1': 4, 'Q2': 3, 'Q3': 3, 'QT': 2}
 RPPD = {
-    'RBT': (25, 4.54), 'RE': (40, 0.9), 'REA': (2, 7.4), 'RT': (60, 0.73),
-    'RR': (1, 7.0), 'RRC': (1, 19.1), 'RH': (1, 3.6), 'RPD': (1, 7.4),
-    'RXE': (2, 1.7), 'RX2': (4, 0.97), 'RTX': (6, 0.73),
-    'RYE': (6, 0.9), 'RY3': (6, 1.6), 'RTY': (15, 0.73),
+    'RBT': (25, 4.54), 'RE': (40, 0.9), 'REA': (2, 7.4), 'RT': (120, 0.74),
+    'RR': (1, 4.35), 'RRC': (1, 19.1), 'RH': (1, 4.0), 'RPD': (1, 7.4),
+    'RXE': (2, 1.7), 'RX2': (4, 0.97), 'RTX': (12, 0.73),
+    'RYE': (6, 0.9), 'RY3': (6, 1.6), 'RTY': (30, 0.73),
     'RB2': (1, 3.6), 'RB3': (1, 3.6), 'RB3D': (1, 60),
-    'RLT': (30, 2.3), 'RPT': (20, 15.4), 'RD1': (1, 12.4), 'RD2': (1, 12.2), 'RCF2': (8, 1.27),
+    'RLT': (30, 2.15), 'RPT': (20, 15.4), 'RD1': (1, 12.4), 'RD2': (1, 12.2), 'RCF2': (8, 1.27),
     'RLB': (2, 21.3),
 }
 RSIL = {'RRS': (0.5, 52)}
@@ -258,7 +258,8 @@ for side in (A, B):
 YT = Y1 - 28.0
 T_LEFT = -72.0
 YRT = YT - 6.5
-GND_Y = YRT - 6.0
+RT_GAP = 4.6
+GND_Y = YRT - RT_GAP - 6.0
 stack('M4', 'TM1', -TRACK_END, GND_Y - TRACK, TRACK_END, GND_Y)
 for side in (A, B):
     tail_pads = []
@@ -277,17 +278,27 @@ for side in (A, B):
     # base and emitter rails along the row
     rect('M3', left, YT - 2.2, right, YT - 1.05)
     rect('M3', left, YT - 0.785, right, YT + 0.77)
-    # emitter resistor below, 60 um wide for 30 mA DC (rppd 1.2 mA/um)
+    # emitter resistor below as two 60 um halves in parallel, since 120 um would not fit under
+    # the tails; the ground strip lands on the upper half's bottom pad and the lower half's top
+    # pad, and the lower half's emitter pad reaches the upper one by a Metal2 jog at the end
     w, l = RPPD['RT']
+    w = w / 2
     rx = -75.0
     bottom, upper = rppd(side, rx, YRT, w, l)
+    y_low = YRT - RT_GAP
+    low_bottom, low_upper = rppd(side, rx, y_low, w, l)
     xs = sorted((side.x(rx), side.x(rx + w)))
     rect('M4', xs[0] + 0.02, YRT + l + 0.13, xs[1] - 0.02, YT + 0.77)
     vias('M3', 'M4', xs[0] + 0.02, YRT + l + 0.13, xs[1] - 0.02, YRT + l + 1.6)
     vias('M3', 'M4', left, YT - 0.785, right, YT + 0.77)
     rect('M4', xs[0] + 0.02, GND_Y - 1.0, xs[1] - 0.02, YRT - 0.13)
     vias('M3', 'M4', *bottom)
+    vias('M3', 'M4', *low_upper)
     vias('M4', 'M5', xs[0] + 0.02, GND_Y - TRACK, xs[1] - 0.02, GND_Y)
+    jog = sorted((side.x(rx - 1.4), side.x(rx - 0.6)))
+    rect('M2', jog[0], low_bottom[1], jog[1], upper[3])
+    for pad in (upper, low_bottom):
+        rect('M2', min(jog[0], pad[0]), pad[1], max(jog[1], pad[2]), pad[3])
 
 # tb rail joins both tails through the middle
 rect('M3', LANES['tb'] - 0.5, YT - 2.2, TRACK_END, YT - 1.05)

@@ -7,14 +7,15 @@ reached 23.9 GHz at tt and 17.4 GHz at ss_hot, against 33.4 and 23.7 GHz on the 
 its 1 GHz gain was unchanged (12.76 dB at tt, 11.92 dB at ss_hot). S11 did not move (-17.80 dB,
 s11 bench, tt). These figures are for the schematic before d7e0fa3.
 
-With the schematic of d7e0fa3 (larger C_D, new taps) drawn on the same floorplan, the loss is
-smaller but still above the aim of 15 % at ss_hot:
+With the schematic of 9f23d53 (larger C_D, new taps, tails at 70 mV) drawn on the same
+floorplan, the loss is smaller but still above the aim of 15 % at ss_hot:
 
 | run | corner | schematic | extracted |
 |---|---|---|---|
 | out_gain, bandwidth | tt | 42.2 GHz | 32.5 GHz |
-| out_gain, bandwidth | ss_hot | 31.8 GHz | 24.0 GHz |
+| out_gain, bandwidth | ss_hot | 31.7 GHz | 23.9 GHz |
 | out_gain, bandwidth | ff_cold | 51.7 GHz | 39.4 GHz |
+| out_gain, 1 GHz gain | ss_hot | 12.04 dB | 12.04 dB |
 | ac (whole driver), bandwidth | tt | 41.3 GHz | 35.6 GHz |
 | ac (whole driver), bandwidth | ss_hot | 29.2 GHz | 25.1 GHz |
 
