@@ -193,11 +193,6 @@ E_TRACKS = {'eb_top': Y1 - 9.0, 'ea': Y1 - 14.64, 'eb_bot': Y1 - 22.0}
 C_TRACKS = {'c1a_bot': Y1 + 6.5, 'c1b': Y1 + 12.14, 'c1a_top': Y1 + 17.78}
 BASE_TRACKS = {'in': Y1 - 3.9, 'ip': Y1 - 5.6}
 TRACK_END = 86.0
-# lanes down to the periphery channel, side a (b mirrors)
-LANES = {'e': -88.0, 'i': -90.5, 'b2': -93.0, 'b3': -95.5, 'tb': -98.0}
-SIDE_NETS = {'a': {'e': 'ea', 'i': 'in', 'b2': 'b2a', 'b3': 'b3a'},
-             'b': {'e': 'eb', 'i': 'ip', 'b2': 'b2b', 'b3': 'b3b'}}
-WINDOW = (-100.0, -86.5)
 JOIN = (81.0, 85.0)
 
 for name, yc in list(E_TRACKS.items()) + list(C_TRACKS.items()):
@@ -260,7 +255,29 @@ T_LEFT = -72.0
 YRT = YT - 6.5
 RT_GAP = 4.6
 GND_Y = YRT - RT_GAP - 6.0
-stack('M4', 'TM1', -TRACK_END, GND_Y - TRACK, TRACK_END, GND_Y)
+
+
+# emitter resistor below a tail as two halves in parallel, since the whole width would not fit
+# under it; the ground strip lands on the upper half's bottom pad and the lower half's top pad,
+# and the lower half's emitter pad reaches the upper one by a Metal2 jog at the end
+def tail_resistor(side, rx, w, l, emitter):
+    bottom, upper = rppd(side, rx, YRT, w, l)
+    low_bottom, low_upper = rppd(side, rx, YRT - RT_GAP, w, l)
+    xs = sorted((side.x(rx), side.x(rx + w)))
+    rect('M4', xs[0] + 0.02, YRT + l + 0.13, xs[1] - 0.02, YT + 0.77)
+    vias('M3', 'M4', xs[0] + 0.02, YRT + l + 0.13, xs[1] - 0.02, YRT + l + 1.6)
+    vias('M3', 'M4', max(emitter[0], xs[0] + 0.02), YT - 0.785, min(emitter[1], xs[1] - 0.02), YT + 0.77)
+    rect('M4', xs[0] + 0.02, GND_Y - 1.0, xs[1] - 0.02, YRT - 0.13)
+    vias('M3', 'M4', *bottom)
+    vias('M3', 'M4', *low_upper)
+    vias('M4', 'M5', xs[0] + 0.02, GND_Y - TRACK, xs[1] - 0.02, GND_Y)
+    jog = sorted((side.x(rx - 1.4), side.x(rx - 0.6)))
+    rect('M2', jog[0], low_bottom[1], jog[1], upper[3])
+    for pad in (upper, low_bottom):
+        rect('M2', min(jog[0], pad[0]), pad[1], max(jog[1], pad[2]), pad[3])
+    return xs
+
+
 for side in (A, B):
     tail_pads = []
     for k in range(COPIES['QT']):
@@ -278,30 +295,7 @@ for side in (A, B):
     # base and emitter rails along the row
     rect('M3', left, YT - 2.2, right, YT - 1.05)
     rect('M3', left, YT - 0.785, right, YT + 0.77)
-    # emitter resistor below as two 60 um halves in parallel, since 120 um would not fit under
-    # the tails; the ground strip lands on the upper half's bottom pad and the lower half's top
-    # pad, and the lower half's emitter pad reaches the upper one by a Metal2 jog at the end
-    w, l = RPPD['RT']
-    w = w / 2
-    rx = -75.0
-    bottom, upper = rppd(side, rx, YRT, w, l)
-    y_low = YRT - RT_GAP
-    low_bottom, low_upper = rppd(side, rx, y_low, w, l)
-    xs = sorted((side.x(rx), side.x(rx + w)))
-    rect('M4', xs[0] + 0.02, YRT + l + 0.13, xs[1] - 0.02, YT + 0.77)
-    vias('M3', 'M4', xs[0] + 0.02, YRT + l + 0.13, xs[1] - 0.02, YRT + l + 1.6)
-    vias('M3', 'M4', left, YT - 0.785, right, YT + 0.77)
-    rect('M4', xs[0] + 0.02, GND_Y - 1.0, xs[1] - 0.02, YRT - 0.13)
-    vias('M3', 'M4', *bottom)
-    vias('M3', 'M4', *low_upper)
-    vias('M4', 'M5', xs[0] + 0.02, GND_Y - TRACK, xs[1] - 0.02, GND_Y)
-    jog = sorted((side.x(rx - 1.4), side.x(rx - 0.6)))
-    rect('M2', jog[0], low_bottom[1], jog[1], upper[3])
-    for pad in (upper, low_bottom):
-        rect('M2', min(jog[0], pad[0]), pad[1], max(jog[1], pad[2]), pad[3])
-
-# tb rail joins both tails through the middle
-rect('M3', LANES['tb'] - 0.5, YT - 2.2, TRACK_END, YT - 1.05)
+    tail_resistor(side, -75.0, RPPD['RT'][0] / 2, RPPD['RT'][1], (left, right))
 
 # degeneration resistor between ea and eb_bot, in the middle of the channel
 w, l = RPPD['RE']
@@ -363,37 +357,210 @@ for side in (A, B):
     rails[side.tag]['b3'] = (Y3 - 2.2, Y3 - 1.05)
 
 
+
 # ---------------------------------------------------------------------------------------------
-# periphery: aux pairs, reference and ladder in one row below a channel of one track a net;
-# every pad reaches its own track by a Metal4 stub in its own column
-AUX = [
-    ('npn', 'QTY', ('ey*', 'tb', 'ety*')), ('rppd', 'RTY', ('ety*', 'gnd')),
-    ('npn', 'QY1', ('y*1', 'i', 'ey*')), ('npn', 'QY2', ('y*2', 'b2m', 'y*1')),
-    ('npn', 'QY3', ('b3', 'b3m', 'y*2')), ('rppd', 'RY3', ('t3', 'b3')), ('rppd', 'RB3', ('b3', 'b3m')),
-    ('npn', 'QTX', ('ex*', 'tb', 'etx*')), ('rppd', 'RTX', ('etx*', 'gnd')),
-    ('npn', 'QX1', ('x*', 'i', 'ex*')), ('npn', 'QX2', ('b2', 'b2m', 'x*')),
-    ('rppd', 'RX2', ('t2', 'b2')), ('rppd', 'RB2', ('b2', 'b2m')), ('rppd', 'REA', ('e', 'ecm')),
-]
-SHARED = [
+# auxiliary columns, one a side just outside the end dummy: the X chain, a bundle of Metal5
+# lanes, then the Y chain; places below are in side a's coordinates
+
+
+def across(side, a, b):
+    return sorted((side.x(a), side.x(b)))
+
+
+X_RIGHT = -105.0
+QX_X = X_RIGHT - npn_width(NPN['QX1']) + 3.35
+LANE_GAP = 0.6
+# lane widths: t3 carries 7.5 mA of the top-base load, t2 3 mA; gnd only holds the C_D plates
+LANE_WIDTH = [('gnd', 2.0), ('t3', 4.0), ('t2', 2.0), ('b2m', LANE), ('b3m', LANE), ('ex*', LANE),
+              ('ey*', LANE), ('tb', LANE)]
+LANE_X = {}
+x = X_RIGHT - 9.5
+for net, w in LANE_WIDTH:
+    LANE_X[net] = (x - w, x)
+    x -= w + LANE_GAP
+Y_RIGHT = x - 1.0
+QY_X = Y_RIGHT - npn_width(NPN['QY1']) + 3.35
+EDGE = -(Y_RIGHT - npn_width(NPN['QY1']) - 2.0)
+YX2 = Y2 - 3.22
+YY3 = Y3 - 3.22
+X_STUB = {'ex*': -12.0, 'ey*': -16.0}
+
+# loads, RB2/RB3 and C_D between the column and the stack
+LOAD_X = -80.0
+RB_X = -84.0
+RISE_X = (-88.5, -86.5)
+CD2_X, CD2_Y = -107.8, 25.0
+CD3_X, CD3_Y = -88.5, 38.5
+Y_LOAD2 = Y2 - 2.2 + 1.6
+Y_LOAD3 = Y3 - 2.2 + 1.6
+
+lane_ends = []
+for side in (A, B):
+    tag = side.tag
+    base = BASE_TRACKS['in' if side is A else 'ip']
+    y1 = base + 1.625
+    qx2 = npn(side, QX_X, YX2, NPN['QX2'])
+    qx1 = npn(side, QX_X, y1, NPN['QX1'])
+    qtx = npn(side, QX_X, YT, NPN['QTX'])
+    qy3 = npn(side, QY_X, YY3, NPN['QY3'])
+    qy2 = npn(side, QY_X, YX2, NPN['QY2'])
+    qy1 = npn(side, QY_X, y1, NPN['QY1'])
+    qty = npn(side, QY_X, YT, NPN['QTY'])
+
+    # chain links on Metal4: collector up to the emitter above
+    for lower, upper, ylo in ((qx1, qx2, y1), (qtx, qx1, YT), (qy1, qy2, y1), (qty, qy1, YT),
+                              (qy2, qy3, YX2)):
+        x0, _, x1, _ = lower['c']
+        yhi = upper['e'][3]
+        rect('M4', x0, ylo + 1.4, x1, yhi)
+        vias('M3', 'M4', x0, ylo + 1.4, x1, ylo + 2.42)
+        vias('M3', 'M4', x0, upper['e'][1], x1, yhi)
+
+    # b2 and b3 rails straight into QX2's and QY3's collectors
+    inner = rails[tag]['Q2'][0] if side is A else rails[tag]['Q2'][1]
+    outer = qx2['c'][0] if side is A else qx2['c'][2]
+    rect('M3', min(inner, outer), Y2 - 2.2, max(inner, outer), Y2 - 1.05)
+    outer = qy3['c'][0] if side is A else qy3['c'][2]
+    rect('M3', min(inner, outer), Y3 - 2.2, max(inner, outer), Y3 - 1.05)
+
+    # in or ip track out to QX1's and QY1's bases
+    outer = qy1['b'][0] if side is A else qy1['b'][2]
+    rect('M3', min(outer, side.x(TRACK_END)), base - 0.5, max(outer, side.x(TRACK_END)), base + 0.5)
+
+    # tail resistors, halves under each aux tail
+    w, l = RPPD['RTX']
+    tail_resistor(side, QX_X - 0.925 + 1.85 - w / 4, w / 2, l, (qtx['e'][0], qtx['e'][2]))
+    w, l = RPPD['RTY']
+    tail_resistor(side, QY_X - 0.925 + 4.625 - w / 4, w / 2, l, (qty['e'][0], qty['e'][2]))
+    for pads, net in ((qtx, 'etx'), (qty, 'ety')):
+        label(net + tag, 'M3', (pads['e'][0] + pads['e'][2]) / 2, YT)
+    label('x' + tag, 'M4', (qx1['c'][0] + qx1['c'][2]) / 2, y1 + 6.0)
+    label('y' + tag + '1', 'M4', (qy1['c'][0] + qy1['c'][2]) / 2, y1 + 6.0)
+    label('y' + tag + '2', 'M4', (qy2['c'][0] + qy2['c'][2]) / 2, YX2 + 4.0)
+
+    # lanes: each runs from its highest tap down to the ground bus
+    tops = {}
+
+    def tap(net, y0, y1):
+        lx = across(side, *LANE_X[net])
+        stack('M3', 'M5', lx[0], y0, lx[1], y1)
+        tops[net] = max(tops.get(net, y0), y1)
+
+    # b2m across both chains at the QX2 and QY2 bases
+    xs = sorted((qx2['b'][2] if side is A else qx2['b'][0], qy2['b'][0] if side is A else qy2['b'][2]))
+    rect('M3', xs[0], YX2 - 2.2, xs[1], YX2 - 1.05)
+    tap('b2m', YX2 - 2.2, YX2 - 1.05)
+    # b3m out to QY3's base
+    lx = across(side, *LANE_X['b3m'])
+    xs = sorted((lx[1] if side is A else lx[0], qy3['b'][0] if side is A else qy3['b'][2]))
+    rect('M3', xs[0], YY3 - 2.2, xs[1], YY3 - 1.05)
+    tap('b3m', YY3 - 2.2, YY3 - 1.05)
+    # exa and eya from the chains' emitter links
+    for net, pads in (('ex*', qx1), ('ey*', qy1)):
+        ys = X_STUB[net]
+        lx = across(side, *LANE_X[net])
+        centre = (pads['e'][0] + pads['e'][2]) / 2
+        rect('M3', min(lx[0], pads['e'][0]), ys - 0.5, max(lx[1], pads['e'][2]), ys + 0.5)
+        vias('M3', 'M4', pads['e'][0], ys - 0.5, pads['e'][2], ys + 0.5)
+        tap(net, ys - 0.5, ys + 0.5)
+        label(net.replace('*', tag), 'M3', (pads['e'][0] + pads['e'][2]) / 2, ys)
+    # tb rail from the main tails out through both aux tails' bases
+    tap('tb', YT - 2.2, YT - 1.05)
+
+    # loads and common-mode resistors, bottom pads on the b2 and b3 rails
+    rx2_bottom, rx2_top = rppd(side, LOAD_X + 2.0, Y_LOAD2, *RPPD['RX2'])
+    rb2_bottom, rb2_top = rppd(side, RB_X, Y_LOAD2, *RPPD['RB2'])
+    ry3_bottom, ry3_top = rppd(side, LOAD_X, Y_LOAD3, *RPPD['RY3'])
+    rb3_bottom, rb3_top = rppd(side, RB_X, Y_LOAD3, *RPPD['RB3'])
+
+    # t2 and t3 on Metal4 over the X chain
+    lx = across(side, *LANE_X['t2'])
+    xs = sorted((lx[0] if side is A else lx[1], rx2_top[2] if side is A else rx2_top[0]))
+    rect('M4', xs[0], rx2_top[1] - 0.1, xs[1], rx2_top[1] + 1.9)
+    vias('M3', 'M4', *rx2_top)
+    vias('M4', 'M5', lx[0], rx2_top[1] - 0.1, lx[1], rx2_top[1] + 1.9)
+    tops['t2'] = rx2_top[1] + 1.9
+    lx = across(side, *LANE_X['t3'])
+    xs = sorted((lx[0] if side is A else lx[1], ry3_top[2] if side is A else ry3_top[0]))
+    t3_band = (ry3_top[1] - 1.3, ry3_top[1] + 2.7)
+    rect('M4', xs[0], t3_band[0], xs[1], t3_band[1])
+    vias('M3', 'M4', *ry3_top)
+    vias('M4', 'M5', lx[0], t3_band[0], lx[1], t3_band[1])
+    tops['t3'] = t3_band[1]
+
+    # b2m and b3m on Metal3 to the common-mode resistors
+    for net, pad in (('b2m', rb2_top), ('b3m', rb3_top)):
+        lx = across(side, *LANE_X[net])
+        xs = sorted((lx[0] if side is A else lx[1], pad[2] if side is A else pad[0]))
+        rect('M3', xs[0], pad[1], xs[1], pad[3])
+        tap(net, pad[1], pad[3])
+
+    # C_D: top plates up from the rails on TopMetal1, bottom plates on the gnd lane
+    cd2 = cmim(side, CD2_X, CD2_Y, CMIM['CD2'])
+    cd3 = cmim(side, CD3_X, CD3_Y, CMIM['CD3'])
+    rise = across(side, *RISE_X)
+    stack('M3', 'TM1', rise[0], Y2 - 2.2, rise[1], Y2 - 0.18)
+    b2_tab = across(side, RISE_X[0] - 3.5, RISE_X[1])
+    rect('TM1', b2_tab[0], Y2 - 2.2, b2_tab[1], CD2_Y + 2.0)
+    stack('M3', 'TM1', rise[0], Y3 - 2.48, rise[1], Y3 - 0.58)
+    rect('TM1', rise[0], Y3 - 2.48, rise[1], CD3_Y + 2.0)
+    bridge = across(side, CD3_X - 1.5, CD3_X - 0.3)
+    rect('M5', bridge[0], CD3_Y, bridge[1], CD2_Y + CMIM['CD2'] - 0.5)
+    lx = across(side, *LANE_X['gnd'])
+    xs = sorted((lx[0] if side is A else lx[1], cd2[0] if side is A else cd2[2]))
+    rect('M5', xs[0], CD2_Y, xs[1], CD2_Y + CMIM['CD2'])
+    tops['gnd'] = CD2_Y + CMIM['CD2']
+
+    # lanes down to the bus; all but gnd pass under it on Metal3
+    for net, (a, b) in LANE_X.items():
+        lx = across(side, a, b)
+        rect('M5', lx[0], GND_Y - TRACK / 2 if net == 'gnd' else GND_Y + 0.5, lx[1], tops[net])
+        if net == 'gnd':
+            continue
+        stack('M3', 'M5', lx[0], GND_Y + 0.5, lx[1], GND_Y + 2.3)
+        rect('M3', lx[0], GND_Y - TRACK - 1.6, lx[1], GND_Y + 2.3)
+        vias('M3', 'M4', lx[0], GND_Y - TRACK - 1.6, lx[1], GND_Y - TRACK - 0.5)
+        lane_ends.append((net.replace('*', tag), lx))
+
+# tb rail joins both tails and both columns
+rect('M3', -EDGE + 4.5, YT - 2.2, EDGE - 4.5, YT - 1.05)
+
+# emitter common mode: REA and REB at the left end of the emitter channel
+w, l = RPPD['REA']
+REA_X, REB_X = -92.0, -96.0
+for name, rx, track in (('REA', REA_X, 'ea'), ('REB', REB_X, 'eb_top')):
+    yc = E_TRACKS[track]
+    y0 = yc - 1.36 - l - 0.13
+    bottom, upper = rppd(A, rx, y0, w, l)
+    stack('M3', 'M5', upper[0], upper[1], upper[2], upper[3])
+    rect('M5', upper[0], yc - TRACK / 2, -TRACK_END + 1.0, yc + TRACK / 2)
+    if name == 'REA':
+        ecm_y = bottom[1]
+    else:
+        reb_top = bottom[3]
+rect('M3', REB_X - 0.3, ecm_y, REA_X + w + 0.3, ecm_y + 1.47)
+rect('M3', REB_X - 0.3, ecm_y, REB_X + w + 0.3, reb_top)
+label('ecm', 'M3', REA_X + 1.0, ecm_y + 0.7)
+
+# ---------------------------------------------------------------------------------------------
+# bottom row: reference, helper, ladder, RXE and RYE under a channel of packed tracks; every pad
+# reaches its own track by a Metal4 stub in its own column, ground pads reach the bus itself
+ROW = [
     ('rppd', 'RXE', ('exa', 'exb')), ('rppd', 'RYE', ('eya', 'eyb')),
-    ('npn', 'QR', ('cr', 'tb', 'er')), ('rsil', 'RRS', ('er', 'er2')), ('rppd', 'RR', ('er2', 'gnd')),
-    ('rppd', 'RRC', ('ib', 'cr')),
+    ('npn', 'QR', ('cr', 'tb', 'er')), ('rppd', 'RRC', ('ib', 'cr')), ('rppd', 'RR', ('er2', 'gnd')),
     ('npn', 'QH', ('ch', 'ib', 'tb')), ('rppd', 'RH', ('t2', 'ch')), ('rppd', 'RPD', ('tb', 'gnd')),
     ('rppd', 'RD1', ('vcco', 'n2')), ('rppd', 'RD2', ('n2', 'xd')),
     ('npn', 'QD3', ('xd', 'xd', 'xd2')), ('npn', 'QD2', ('xd2', 'xd2', 'xd1')), ('npn', 'QD1', ('xd1', 'xd1', 'gnd')),
     ('npn', 'QF2', ('cf2', 'n2', 't2')), ('rppd', 'RCF2', ('t3', 'cf2')), ('rppd', 'RLB', ('t2', 'gnd')),
-    ('rppd', 'RLT', ('vcco', 't3')), ('rppd', 'RPT', ('t3', 'gnd')), ('rppd', 'RB3D', ('b3m', 'gnd')),
+    ('rppd', 'RLT', ('vcco', 't3')), ('rppd', 'RPT', ('t3', 'gnd')),
 ]
-CAPS = [('CD3', 'b3a'), ('CD2', 'b2a'), ('CB3M', 'b3m'), ('CT3', 't3'), ('CT2', 't2'),
-        ('CN2', 'n2'), ('CB2M', 'b2m'), ('CD2', 'b2b'), ('CD3', 'b3b')]
-
-
-def side_net(net, tag):
-    if tag is None:
-        return net
-    if net in SIDE_NETS[tag]:
-        return SIDE_NETS[tag][net]
-    return net.replace('*', tag)
+# the two long resistors lie flat above the row, their heads clear of the row's stubs
+FLAT = [('rppd', 'RB3D', ('gnd', 'b3m'), -3.0), ('rsil', 'RRS', ('er2', 'er'), 62.0)]
+CAPS = [('CB3M', 'b3m'), ('CB2M', 'b2m'), ('CT3', 't3'), ('CT2', 't2'), ('CN2', 'n2')]
+# vcco and t3 on TopMetal1 over Metal5: 44 mA of RLT needs 3 um of TopMetal1; t2 carries the 7 mA
+# of QF2 on 3.5 um of Metal5
+WIDE = [('vcco', TRACK, True), ('t3', TRACK, True), ('t2', 3.5, False)]
+GAP = 1.0
 
 
 def width(kind, name):
@@ -402,153 +569,154 @@ def width(kind, name):
     return max({**RPPD, **RSIL}[name][0], 2.6) + 0.4
 
 
-# columns left to right: side a's aux pairs, the shared devices, side b's mirrored
-row = [(k, n, nets, 'a') for k, n, nets in AUX]
-row += [(k, n, nets, None) for k, n, nets in SHARED]
-row += [(k, n, nets, 'b') for k, n, nets in reversed(AUX)]
-GAP = 1.0
-span = sum(width(k, n) + GAP for k, n, _, _ in row) + 2 * (WINDOW[1] - WINDOW[0])
-x = -span / 2
-stubs = []
-ROW_TOP = None
+# pad columns of the flat resistors, kept free of the row's stubs
+flat_pins = []
+blocked = []
+for kind, name, nets, x in FLAT:
+    w, l = {**RPPD, **RSIL}[name]
+    for net, (x0, x1) in zip(nets, ((x - l - 1.6, x - l - 0.13), (x + 0.13, x + 1.6))):
+        flat_pins.append((net, x0 + 0.1, x1 - 0.1))
+        blocked.append((x0 - 0.6, x1 + 0.6))
+
+# x places of the row and of every stub
+span = sum(width(k, n) + GAP for k, n, _ in ROW)
+x = -span / 2 - 10.0
 columns = []
-for kind, name, nets, tag in row:
+pins = list(flat_pins)
+for kind, name, nets in ROW:
     w = width(kind, name)
-    for lo, hi in (WINDOW, (-WINDOW[1], -WINDOW[0])):
+    for lo, hi in blocked:
         if x + w > lo and x < hi:
             x = hi + GAP
-    columns.append((x, kind, name, [side_net(n, tag) for n in nets]))
+    columns.append((x, kind, name, nets))
+    if kind == 'npn':
+        x0, x1 = x + 3.35 - 0.925, x + 3.35 + 1.85 * NPN[name] - 0.925
+        third = (x1 - x0) / 3
+        for net, k in zip(nets, (2, 0, 1)):
+            pins.append((net, x0 + k * third + 0.15, x0 + (k + 1) * third - 0.15))
+    else:
+        rw = {**RPPD, **RSIL}[name][0]
+        grow = max(0.0, (2.6 - rw) / 2)
+        p0 = x + 0.2 + max(0.0, (2.6 - rw) / 2) + 0.02 - grow
+        p1 = p0 + rw - 0.04 + 2 * grow
+        half = (p1 - p0) / 2
+        pins.append((nets[0], p0, p0 + half - 0.15))
+        pins.append((nets[1], p0 + half + 0.15, p1))
     x += w + GAP
 ROW_RIGHT = x
-ROW_LEFT = columns[0][0]
 
-CHANNEL_TOP = GND_Y - TRACK - 1.5
-order = ['vcco', 't3', 't2', 'tb', 'ib', 'ecm', 'n2', 'xd', 'xd2', 'xd1', 'cf2', 'cr', 'er', 'er2', 'ch',
-         'b2m', 'b3m', 'in', 'ip', 'ea', 'eb', 'b2a', 'b2b', 'b3a', 'b3b', 'xa', 'xb', 'exa', 'exb',
-         'ya1', 'yb1', 'ya2', 'yb2', 'eya', 'eyb', 'etxa', 'etxb', 'etya', 'etyb', 'gnd']
-track_y = {}
-y = CHANNEL_TOP
-for net in order:
-    w = HEAVY_TRACK.get(net, 1.0)
-    track_y[net] = (y - w, y)
-    y -= w + 0.6
-ROW_TOP = y - 1.0
+sizes = [CMIM[n] for n, _ in CAPS]
+cap_x = []
+cx = -(sum(sizes) + 2.0 * len(sizes)) / 2
+for (name, net), size in zip(CAPS, sizes):
+    cap_x.append(cx)
+    pins.append((net, cx + 1.0, cx + 3.0))
+    cx += size + 2.0
+for net, (x0, x1) in lane_ends:
+    pins.append((net, x0, x1))
 
-# place the row, tops aligned under the channel, and run each pad's stub to its track
 reach = {}
+for net, x0, x1 in pins:
+    lo, hi = reach.get(net, (x0, x1))
+    reach[net] = (min(lo, x0), max(hi, x1))
+
+# tracks: the wide ones first, then the rest packed into shared rows
+track_y = {'gnd': (GND_Y - TRACK, GND_Y)}
+y = GND_Y - TRACK - 2.0
+for net, w, thick in WIDE:
+    track_y[net] = (y - w, y)
+    y -= w + (2.4 if thick or net == 't2' else LANE_GAP)
+rows = []
+for net in sorted(reach, key=lambda n: reach[n][0]):
+    if net in track_y:
+        continue
+    x0, x1 = reach[net]
+    for row in rows:
+        if row[-1][1] + 1.5 < x0:
+            row.append((net, x1))
+            break
+    else:
+        rows.append([(net, x1)])
+for row in rows:
+    for net, _ in row:
+        track_y[net] = (y - LANE, y)
+    y -= LANE + LANE_GAP
+FLAT_Y = y - 2.4
+ROW_TOP = FLAT_Y - 3.0
+
+for net, (x0, x1) in reach.items():
+    t0, t1 = track_y[net]
+    if net == 'gnd':
+        continue
+    rect('M5', x0, t0, x1, t1)
+    if net in ('vcco', 't3'):
+        stack('M5', 'TM1', x0, t0, x1, t1)
+    label(net, 'M5', (x0 + x1) / 2, (t0 + t1) / 2)
 
 
 def stub(net, x0, x1, pad_y0, pad_y1):
     t0, t1 = track_y[net]
     rect('M4', x0, pad_y0, x1, t1)
     vias('M3', 'M4', x0, pad_y0, x1, pad_y1)
-    vias('M4', 'M5', x0, t0, x1, t1)
-    lo, hi = reach.get(net, (x0, x1))
-    reach[net] = (min(lo, x0), max(hi, x1))
+    # the bus carries Metal4 itself and its own Via4 grid
+    if net != 'gnd':
+        vias('M4', 'M5', x0, t0, x1, t1)
 
 
+# flat resistors
+for kind, name, nets, x in FLAT:
+    w, l = {**RPPD, **RSIL}[name]
+    pads = rppd_flat(x, FLAT_Y, w, l, kind)
+    for net, pad in zip(nets, pads):
+        stub(net, pad[0] + 0.1, pad[2] - 0.1, pad[1], pad[3])
+
+# the row, tops aligned under the flat resistors
 row_bottom = ROW_TOP
 for x, kind, name, nets in columns:
     if kind == 'npn':
-        nx = NPN[name]
-        pads = npn(A, x + 3.35, ROW_TOP - 3.78, nx)
+        pads = npn(A, x + 3.35, ROW_TOP - 3.78, NPN[name])
         x0, x1 = pads['c'][0], pads['c'][2]
         third = (x1 - x0) / 3
-        for k, (net, pad) in enumerate(zip(nets, ('c', 'b', 'e'))):
-            p = pads[pad]
-            order_k = {'b': 0, 'e': 1, 'c': 2}[pad]
-            stub(net, x0 + order_k * third + 0.15, x0 + (order_k + 1) * third - 0.15, p[1], p[3])
+        for net, pad, k in zip(nets, ('c', 'b', 'e'), (2, 0, 1)):
+            stub(net, x0 + k * third + 0.15, x0 + (k + 1) * third - 0.15, pads[pad][1], pads[pad][3])
         row_bottom = min(row_bottom, ROW_TOP - 3.78 - 3.33)
     else:
         w, l = {**RPPD, **RSIL}[name]
         y0 = ROW_TOP - l - 1.6
         bottom, upper = rppd(A, x + 0.2 + max(0.0, (2.6 - w) / 2), y0, w, l, kind)
         half = (upper[2] - upper[0]) / 2
-        if half < 0.6:
-            raise ValueError(f'{name} too narrow for two stubs')
         stub(nets[0], bottom[0], bottom[0] + half - 0.15, bottom[1], bottom[3])
         stub(nets[1], upper[0] + half + 0.15, upper[2], upper[1], upper[3])
         row_bottom = min(row_bottom, y0 - 1.6)
 
-# caps in a row of their own below, bottom plates on a Metal5 ground rail, top plates up on
-# TopMetal1 tabs that land on their tracks
-CAP_TOP = row_bottom - 2.0
-sizes = [CMIM[n] for n, _ in CAPS]
-cx = -(sum(sizes) + 2.0 * len(sizes)) / 2
-cap_bottom = CAP_TOP
-for (name, net), size in zip(CAPS, sizes):
-    y0 = CAP_TOP - max(sizes)
+# lanes down from the bus crossing to their tracks
+for net, (x0, x1) in lane_ends:
+    t0, t1 = track_y[net]
+    rect('M4', x0, t0, x1, GND_Y - TRACK - 0.5)
+    vias('M4', 'M5', x0, t0, x1, t1)
+
+# caps along the bottom edge, top plates up on TopMetal1 tabs, bottom plates on a Metal5 rail
+y0 = row_bottom - 2.0 - max(sizes)
+for (name, net), size, cx in zip(CAPS, sizes, cap_x):
     cmim(A, cx, y0, size)
     t0, t1 = track_y[net]
     rect('TM1', cx + 1.0, y0 + size - 2.0, cx + 3.0, t1 + 0.5)
     vias('M5', 'TM1', cx + 1.0, t0, cx + 3.0, t1, margin_y=0.1)
-    lo, hi = reach.get(net, (cx + 1.0, cx + 3.0))
-    reach[net] = (min(lo, cx + 1.0), max(hi, cx + 3.0))
-    cap_bottom = min(cap_bottom, y0)
-    cx += size + 2.0
-RAIL = (cap_bottom - 6.3, cap_bottom - 0.3)
-EDGE = max(abs(ROW_LEFT), abs(ROW_RIGHT)) + 2.0
-rect('M5', -EDGE - GND_LANE, RAIL[0], EDGE + GND_LANE, RAIL[1])
+RAIL = (y0 - 6.3, y0 - 0.3)
+rect('M5', -EDGE, RAIL[0], EDGE, RAIL[1])
 
-# lanes from the main stack down to their tracks
-for side in (A, B):
-    for key, lx in LANES.items():
-        if key == 'tb' and side is B:
-            continue
-        net = 'tb' if key == 'tb' else SIDE_NETS[side.tag][key]
-        xs = sorted((side.x(lx - 0.5), side.x(lx + 0.5)))
-        if key == 'e':
-            track = 'ea' if side is A else 'eb_bot'
-            yc = E_TRACKS[track]
-            rect('M5', side.x(-TRACK_END + 1.0), yc - TRACK / 2, side.x(lx - 0.5), yc + TRACK / 2)
-            top_y = yc + TRACK / 2
-            vias('M4', 'M5', xs[0], yc - TRACK / 2, xs[1], yc + TRACK / 2)
-        elif key == 'i':
-            yc = BASE_TRACKS[net]
-            rect('M3', xs[0] if side is A else xs[1], yc - 0.5, -TRACK_END if side is A else TRACK_END, yc + 0.5)
-            top_y = yc + 0.5
-            vias('M3', 'M4', xs[0], yc - 0.5, xs[1], yc + 0.5)
-        elif key == 'tb':
-            top_y = YT - 1.05
-            vias('M3', 'M4', xs[0], YT - 2.2, xs[1], YT - 1.05)
-        else:
-            y0, y1 = rails[side.tag][key]
-            inner = rails[side.tag]['Q2'][1] if side is A else rails[side.tag]['Q2'][0]
-            rect('M3', xs[0] if side is A else xs[1], y0, inner, y1)
-            top_y = y1
-            vias('M3', 'M4', xs[0], y0, xs[1], y1)
-        t0, t1 = track_y[net]
-        rect('M4', xs[0], t0, xs[1], top_y)
-        vias('M4', 'M5', xs[0], t0, xs[1], t1)
-        lo, hi = reach.get(net, xs)
-        reach[net] = (min(lo, xs[0]), max(hi, xs[1]))
-
-# ground lanes at both ends: main ground bus, ground track, cap rail
+# ground bus over the whole width, tied down to the cap rail at both ends
+stack('M4', 'TM1', -EDGE, GND_Y - TRACK, EDGE, GND_Y)
 for sx in (1, -1):
-    edge = max(abs(ROW_LEFT), abs(ROW_RIGHT)) + 2.0
-    xs = sorted((sx * edge, sx * (edge + GND_LANE)))
+    xs = sorted((sx * EDGE, sx * (EDGE - 8.0)))
     rect('M4', xs[0], RAIL[0], xs[1], GND_Y)
-    stack('M4', 'TM1', xs[0], GND_Y - TRACK, xs[1], GND_Y)
-    rect('M5', sx * TRACK_END, GND_Y - TRACK, sx * edge, GND_Y)
-    rect('TM1', sx * TRACK_END, GND_Y - TRACK, sx * edge, GND_Y)
     vias('M4', 'M5', xs[0], RAIL[0], xs[1], RAIL[1])
-    t0, t1 = track_y['gnd']
-    vias('M4', 'M5', xs[0], t0, xs[1], t1)
-    reach['gnd'] = (min(reach['gnd'][0], xs[0]), max(reach['gnd'][1], xs[1]))
-
-# tracks span their stubs
-for net, (x0, x1) in reach.items():
-    t0, t1 = track_y[net]
-    rect('M5', x0, t0, x1, t1)
 
 # substrate ties under the ground bus
 for k in range(-4, 4):
     ptap(k * 20.0 + 2.0, GND_Y - TRACK + 1.0, 16.0)
 
 # port and probe labels
-for net, (x0, x1) in reach.items():
-    t0, t1 = track_y[net]
-    label(net, 'M5', (x0 + x1) / 2, (t0 + t1) / 2)
 for net, yc in BASE_TRACKS.items():
     label(net, 'M3', 0.0, yc)
 for name, yc in list(E_TRACKS.items()) + list(C_TRACKS.items()):
@@ -560,6 +728,7 @@ for side in (A, B):
     label('c2' + side.tag, 'M4', (x0 + x1) / 2, Y2 + 2.0)
     label('b2' + side.tag, 'M3', (x0 + x1) / 2, Y2 - 1.6)
     label('b3' + side.tag, 'M3', (x0 + x1) / 2, Y3 - 1.6)
+    label('et' + side.tag, 'M4', side.x(-45.0), YRT + 3.0)
 
 out = os.environ.get('HOUMZ_GDS', 'build/gds/houmz_out.gds')
 os.makedirs(os.path.dirname(out), exist_ok=True)
