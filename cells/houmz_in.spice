@@ -1,44 +1,60 @@
-* houmz_in: input termination, emitter followers and level shift (VCC 3.3 V)
-* inp/inn: pads (50 ohm rppd to VCC each); op/on: about 2.22 V at tt, 3 mA follower sinks.
-* op/on also take DCOC's correction current (cp/cn), carried by the followers.
+* houmz_in: input terminations and followers
 .subckt houmz_in inp inn op on ib vcc gnd
-* terminations: 260 ohm/sq x 0.165 sq + two 3.5 ohm heads = 50 ohm; 10 um wide for low head R
+
+* terminations
+* 50 ohm: 0.165 sq of rppd plus two 3.5 ohm heads, 10 um wide for a low head resistance
 XRT1 vcc inp gnd rppd w=10u l=1.65u
 XRT2 vcc inn gnd rppd w=10u l=1.65u
-* followers: Nx=3 carries 3 mA (+1 mA from DCOC) at 1.0-1.33 mA a stripe; the smallest Nx that
-* keeps the peak under 2 mA a stripe, so the pad sees little Cbc
+
+* followers
+* Nx=3: 1 mA a stripe, the smallest Nx that keeps the peak under 2 mA a stripe (least Cbc on the pads)
 XQ1 vcc inp ep gnd npn13G2 Nx=3
 XQ2 vcc inn en gnd npn13G2 Nx=3
-* level shift: 67 ohm x 3 mA = 0.20 V centres the VGA pair's VCE window (0.25 V took it to
-* 1.63 V at ss_cold with the swing); 5 um wide for 4 mA
-XRL1 ep op gnd rppd w=5u l=1.02u
-XRL2 en on gnd rppd w=5u l=1.02u
-* bypass: 0.6 pF across 67 ohm, RC corner at 4 GHz: the shift is short-circuited over the band
-XCL1 ep op cap_cmim w=20u l=20u
-XCL2 en on cap_cmim w=20u l=20u
-* sinks, 3 mA each: 260 ohm collector rppd drops 0.78 V so the sink's VCE stays under 1.6 V at
-* ff_hot (op/on highest), and its collector capacitance hangs off op/on behind 260 ohm
-XRC1 op c1 gnd rppd w=4u l=3.74u
-XRC2 on c2 gnd rppd w=4u l=3.74u
-* Nx=3 at 1 mA a stripe; 104 ohm x 3 mA = 0.31 V (0.40 V of Re0 less the density VBE step and
-* the internal emitter resistance), trimmed at tt for 3.0 mA
-XQ3 c1 nb s1 gnd npn13G2 Nx=3
-XQ4 c2 nb s2 gnd npn13G2 Nx=3
-XRE1 s1 gnd gnd rppd w=4u l=1.33u
-XRE2 s2 gnd gnd rppd w=4u l=1.33u
-* reference: ib (100 uA) on a Nx=1 diode with 4 kohm (0.40 V) so the 30x ratio rests on the rppd
-XQ0 q0c nb e0 gnd npn13G2 Nx=1
-* 7 kohm in the diode's collector drops 0.7 V of ib: Q0's VCE = VBE + helper VGS - 0.7 V, about 1.1 V
-XRQ0 ib q0c gnd rppd w=1u l=26.6u
-XRE0 e0 gnd gnd rppd w=1u l=15.1u
-* beta helper: sg13_hv NMOS follower feeds the sinks' base current (draws nothing from ib);
-* 10 um wide so ib sits at 2.0-2.35 V over the corners (headroom for BIAS's PMOS)
-XMH vcc ib nb gnd sg13_hv_nmos w=10u l=0.45u ng=2
-* helper bleed: about 60 uA (21 kohm rhigh from 1.2 V) keeps the helper on at every corner
-XRB nb gnd gnd rhigh w=0.5u l=7u
-* ib node capacitor: dominant pole of the helper loop (0.25 mS / 0.29 pF, about 140 MHz);
-* a 10 % ib step settles without overshoot
-XCB ib gnd cap_cmim w=14u l=14u
+
+* level shift
+* 150 ohm carries DCOC's correction, the VGA's base current and the tracking sinks' current, so
+* op/on sit at the emitters less a shift that grows with VCC and temperature (below)
+XRL1 ep op gnd rppd w=5u l=2.6u
+XRL2 en on gnd rppd w=5u l=2.6u
+* 2 pF bypass, corner at 530 MHz
+XCL1 ep op cap_cmim w=36u l=36u
+XCL2 en on cap_cmim w=36u l=36u
+
+* tracking sinks
+* The VGA pair's VCE window is VCC - 4 VBE wide: 1.2 V at ss_cold, 0.5 V at ff_hot with no
+* shift. Three HBT diodes and an NMOS diode from VCC through 5.6 kohm draw a current that is
+* near zero at ss_cold and about 0.06 mA at ff_hot; 56 times that in 150 ohm lowers op/on by up
+* to 0.5 V where the window would otherwise close.
+XRX vcc x1 gnd rppd w=1u l=21u
+XQX1 x1 x1 x2 gnd npn13G2 Nx=1
+XQX2 x2 x2 x3 gnd npn13G2 Nx=1
+XQX3 x3 x3 x4 gnd npn13G2 Nx=1
+XMX x4 x4 gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1
+XMT1 dt1 x4 gnd gnd sg13_hv_nmos w=112u l=0.5u ng=14
+XMT2 dt2 x4 gnd gnd sg13_hv_nmos w=112u l=0.5u ng=14
+* 150 ohm drains hide the sinks' capacitance from op/on
+XRT3 op dt1 gnd rppd w=4u l=2.2u
+XRT4 on dt2 gnd rppd w=4u l=2.2u
+
+* sinks, 3 mA each
+* sg13_hv NMOS: the emitters span 2.0 to 2.9 V with the swing over the corners, too wide for an
+* HBT's 1.6 V. 260 ohm in the drain hides the drain capacitance and keeps VDS under 2 V.
+XRD1 ep d1 gnd rppd w=4u l=3.74u
+XRD2 en d2 gnd rppd w=4u l=3.74u
+XM1 d1 nb s1 gnd sg13_hv_nmos w=60u l=0.5u ng=6
+XM2 d2 nb s2 gnd sg13_hv_nmos w=60u l=0.5u ng=6
+* 100 ohm: 0.3 V of degeneration, so the 30:1 ratio rests on the rppd
+XRS1 s1 gnd gnd rppd w=4u l=1.28u
+XRS2 s2 gnd gnd rppd w=4u l=1.28u
+
+* reference
+* ib (100 uA) on one 2/0.5 um unit with 3 kohm
+XM0 ib ib s0 gnd sg13_hv_nmos w=2u l=0.5u ng=1
+XRS0 s0 gnd gnd rppd w=1u l=11.3u
+* 10 kohm and 1 pF keep the drains' swing off the sinks' gates
+XRG ib nb gnd rhigh w=0.5u l=3.5u
+XCG nb gnd cap_cmim w=25u l=25u
+
 * estimated wire loads
 C1 op gnd 5f
 C2 on gnd 5f

@@ -1,58 +1,86 @@
-* houmz_vga: RC-degenerated differential pair with gain control, CM-controlled collector sinks
-* ip/in at about 2.22 V; op/on set by the CM loop (about 2.47 V at tt); lp/ln to VCC via coil L1.
-* Non-inverting: ip's device drives on, in's device drives op.
+* houmz_vga: degenerated pair with gain control
 .subckt houmz_vga ip in op on lp ln vgc cm ib vcc gnd
-* pair: Nx=5 at 7 mA, 1.4 mA a stripe at rest, 1.75 mA at +-0.14 V of collector swing
-XQ1 on ip e1 gnd npn13G2 Nx=5
-XQ2 op in e2 gnd npn13G2 Nx=5
-* loads: 76 ohm (260 ohm/sq x 0.273 sq + heads); 14 um wide for the 15.5 mA of ff_hot at
-* 1.2 mA/um. 76 ohm x 7 mA (+10 %) leaves the CM sinks some current at ss_cold (80 ohm left
-* them at zero)
+
+* pair
+* Nx=5: 1.4 mA a stripe at rest, 1.75 mA at the peak of the swing
+XQ1 cq1 ip e1 gnd npn13G2 Nx=5
+XQ2 cq2 in e2 gnd npn13G2 Nx=5
+* 15 ohm in each collector drops 0.1 V of the pair's VCE, which reaches its highest at ss_cold;
+* IN's tracking shift returns it at ff_hot
+XRQ1 cq1 on gnd rppd w=14u l=0.55u
+XRQ2 cq2 op gnd rppd w=14u l=0.55u
+
+* loads
+* 76 ohm, 14 um wide for the 15.5 mA of ff_hot; 80 ohm left the CM sinks no current at ss_cold
 XRL1 lp op gnd rppd w=14u l=3.825u
 XRL2 ln on gnd rppd w=14u l=3.825u
-* degeneration between the emitters: rppd 180 ohm sets the lowest gain (vgc = 0, MOS off)
+
+* fixed degeneration
+* 180 ohm sets the lowest gain
 XRD e1 e2 gnd rppd w=4u l=2.5u
-* triode sg13_hv NMOS, gate on vgc: 91 um sets +10.5 dB at vgc = VCC (VGS = 2 VBE + level shift)
-XMD e1 vgc e2 gnd sg13_hv_nmos w=91u l=0.45u ng=10
-* peaking zero across the degeneration: two 150 fF cap_cmim (75 fF in series) through a triode
-* switch on vgc, so the zero fades with the gain (a fixed cap peaked 10 dB at vgc = 0)
+
+* triode degeneration
+* Two sg13_hv NMOS with staggered gate ranges make the gain nearly linear in dB: MA turns on at
+* vgc = 0 and MB at mid-range. Together they give +10.5 dB at vgc = VCC, where both gates reach VCC.
+XMA e1 ga e2 gnd sg13_hv_nmos w=50u l=0.45u ng=5
+XMB e1 gb e2 gnd sg13_hv_nmos w=40u l=0.45u ng=4
+
+* peaking zero
+* 75 fF across the emitters through a switch on ga, so the zero fades with the gain
 XCD1 e1 x1 cap_cmim w=10u l=10u
 XCD2 x2 e2 cap_cmim w=10u l=10u
-* switch: 20 um, about 130 ohm at vgc = VCC; off (only its junctions) at vgc = 0
-XMS x1 vgc x2 gnd sg13_hv_nmos w=20u l=0.45u ng=4
-* 60 kohm rhigh give the switch's floating ends their DC (the emitters' level)
+XMS x1 gb x2 gnd sg13_hv_nmos w=20u l=0.45u ng=4
+* 60 kohm rhigh give the switch's floating ends the emitters' DC level
 XRX1 e1 x1 gnd rhigh w=0.5u l=20u
 XRX2 e2 x2 gnd rhigh w=0.5u l=20u
-* split tails: Nx=5 at 7 mA; 41.6 ohm x 7 mA = 0.29 V (0.40 V of Re0 less the density VBE step
-* and the internal emitter resistance), trimmed at tt
-XQ3 e1 nb t1 gnd npn13G2 Nx=5
-XQ4 e2 nb t2 gnd npn13G2 Nx=5
+
+* gate dividers
+* ga = VCC - 0.27 (VCC - vgc): at vgc = 0 MA sits near its threshold (emitters at VCC - 2 VBE)
+XRA1 vcc ga gnd rhigh w=0.5u l=11u
+XRA2 ga vgc gnd rhigh w=0.5u l=25.7u
+XCA ga gnd cap_cmim w=20u l=20u
+* gb = VCC - 0.54 (VCC - vgc): MB reaches its threshold near vgc = VCC / 2
+XRB1 vcc gb gnd rhigh w=0.5u l=21.3u
+XRB2 gb vgc gnd rhigh w=0.5u l=15.4u
+XCB gb gnd cap_cmim w=20u l=20u
+
+* split tails
+* Nx=5 at 7 mA; 41.6 ohm x 7 mA = 0.29 V, the reference's 0.40 V less the density VBE step
+XQ3 c3 nb t1 gnd npn13G2 Nx=5
+XQ4 c4 nb t2 gnd npn13G2 Nx=5
 XRT1 t1 gnd gnd rppd w=10u l=1.33u
 XRT2 t2 gnd gnd rppd w=10u l=1.33u
-* collector sinks: npn cascode (Nx=5, up to 9 mA at 1.8 mA a stripe) keeps the sink's VCE equal
-* to the pair's and hides the wide NMOS's drain capacitance from op/on
+* 28 ohm drops 0.2 V: the emitters reach 1.85 V at ff_hot, so VCE stays under 1.6 V with the swing
+XRC3 e1 c3 gnd rppd w=10u l=0.85u
+XRC4 e2 c4 gnd rppd w=10u l=0.85u
+
+* collector sinks
+* npn cascode, Nx=5 for up to 9 mA: keeps the sink's VCE at the pair's and hides the NMOS drain
 XQ5 op ncas k1 gnd npn13G2 Nx=5
 XQ6 on ncas k2 gnd npn13G2 Nx=5
-* sg13_hv NMOS, gate on cm: 200 um takes 0.4 mA (ss_cold) to 9 mA (ff_hot) within cm = 0.80..1.31 V,
-* under CM's output limit (120 um needed 1.51 V at ff_hot); 20 ohm source rppd linearises it
+* sg13_hv NMOS on cm, 200 um: 0.4 mA (ss_cold) to 9 mA (ff_hot) within CM's output range
 XM5 k1 cm r5 gnd sg13_hv_nmos w=200u l=0.45u ng=20
 XM6 k2 cm r6 gnd sg13_hv_nmos w=200u l=0.45u ng=20
 XR5 r5 gnd gnd rppd w=10u l=0.5u
 XR6 r6 gnd gnd rppd w=10u l=0.5u
-* cascode base at the input common mode (two 5 kohm from ip/in, 0.6 pF to gnd): cascode emitter
-* follows the pair's emitters, so both VCE track
+* cascode base at the input common mode (5 kohm from each input, 0.6 pF), so its emitter
+* follows the pair's emitters
 XRC1 ip ncas gnd rppd w=1u l=19u
 XRC2 in ncas gnd rppd w=1u l=19u
 XCC ncas gnd cap_cmim w=20u l=20u
-* reference: ib (100 uA) on a Nx=1 diode with 4 kohm (0.40 V)
+
+* reference
+* ib (100 uA) on a Nx=1 diode with 4 kohm (0.40 V)
 XQ0 q0c nb e0 gnd npn13G2 Nx=1
-* 7 kohm in the diode's collector drops 0.7 V of ib: Q0's VCE = VBE + helper VGS - 0.7 V, about 1.1 V
+* 7 kohm drops 0.7 V of ib, so Q0's VCE is about 1.1 V
 XRQ0 ib q0c gnd rppd w=1u l=26.6u
 XRE0 e0 gnd gnd rppd w=1u l=15.1u
-* beta helper: carries the base current of 14 mA of tails (as in houmz_in)
+* beta helper: sg13_hv follower carries the tails' base current, not ib
 XMH vcc ib nb gnd sg13_hv_nmos w=10u l=0.45u ng=2
 XRB nb gnd gnd rhigh w=0.5u l=7u
-XCB ib gnd cap_cmim w=14u l=14u
+* 0.29 pF on ib: dominant pole of the helper loop
+XCI ib gnd cap_cmim w=14u l=14u
+
 * estimated wire loads
 C1 op gnd 10f
 C2 on gnd 10f

@@ -11,6 +11,7 @@ fe_ac: IN + VGA + BUF with the CM loop closed; gain, bandwidth, S11dd, DC levels
 .param rl1={2*3.14159265*14e9*l1/10}
 .param vgcv={vdd}
 .param amp=0
+.options itl1=1000 rshunt=1e12
 
 VCC vcc 0 {vdd}
 * separate rails a block, to read each block's current
@@ -113,27 +114,33 @@ let x = 1000*v(xvga.t1)/41.6
 echo "vga_tail_ma_est = $&x"
 let x = 1000*v(xvga.r5)/20
 echo "vga_sink_ma_est = $&x"
-let x = 1000*v(xin.s1)/104
+let x = 1000*v(xin.s1)/100
 echo "in_sink_ma_est = $&x"
+let x = v(xin.d1)-v(xin.s1)
+echo "vds_rest_in_sink = $&x"
+let x = v(xin.ep)-v(iop)
+echo "in_shift_v = $&x"
+let x = v(xin.x1)
+echo "in_stack_v = $&x"
+let x = v(xin.x4)
+echo "in_stack_gate_v = $&x"
+let x = v(xvga.ga)-v(xvga.e1)
+echo "vgs_vga_ma = $&x"
+let x = v(xvga.gb)-v(xvga.e1)
+echo "vgs_vga_mb = $&x"
 let x = 1000*v(xbuf.s1)/37
 echo "buf_sink_ma_est = $&x"
 let vce_in_q1 = v(vccin)-v(xin.ep)
 echo "vce_rest_in_q1 = $&vce_in_q1"
 let vce_in_q2 = v(vccin)-v(xin.en)
 echo "vce_rest_in_q2 = $&vce_in_q2"
-let vce_in_q3 = v(xin.c1)-v(xin.s1)
-echo "vce_rest_in_q3 = $&vce_in_q3"
-let vce_in_q4 = v(xin.c2)-v(xin.s2)
-echo "vce_rest_in_q4 = $&vce_in_q4"
-let vce_in_q0 = v(xin.q0c)-v(xin.e0)
-echo "vce_rest_in_q0 = $&vce_in_q0"
-let vce_vga_q1 = v(von)-v(xvga.e1)
+let vce_vga_q1 = v(xvga.cq1)-v(xvga.e1)
 echo "vce_rest_vga_q1 = $&vce_vga_q1"
-let vce_vga_q2 = v(vop)-v(xvga.e2)
+let vce_vga_q2 = v(xvga.cq2)-v(xvga.e2)
 echo "vce_rest_vga_q2 = $&vce_vga_q2"
-let vce_vga_q3 = v(xvga.e1)-v(xvga.t1)
+let vce_vga_q3 = v(xvga.c3)-v(xvga.t1)
 echo "vce_rest_vga_q3 = $&vce_vga_q3"
-let vce_vga_q4 = v(xvga.e2)-v(xvga.t2)
+let vce_vga_q4 = v(xvga.c4)-v(xvga.t2)
 echo "vce_rest_vga_q4 = $&vce_vga_q4"
 let vce_vga_q5 = v(vop)-v(xvga.k1)
 echo "vce_rest_vga_q5 = $&vce_vga_q5"
@@ -155,26 +162,23 @@ let vce_cm_q0 = v(ibcm)-v(xcm.e0)
 echo "vce_rest_cm_q0 = $&vce_cm_q0"
 let vce_cm_q1 = v(xcm.d1)-v(xcm.e1)
 echo "vce_rest_cm_q1 = $&vce_cm_q1"
-let vr = vector(19)
+let vr = vector(16)
 let vr[0] = vce_in_q1
 let vr[1] = vce_in_q2
-let vr[2] = vce_in_q3
-let vr[3] = vce_in_q4
-let vr[4] = vce_in_q0
-let vr[5] = vce_vga_q1
-let vr[6] = vce_vga_q2
-let vr[7] = vce_vga_q3
-let vr[8] = vce_vga_q4
-let vr[9] = vce_vga_q5
-let vr[10] = vce_vga_q6
-let vr[11] = vce_vga_q0
-let vr[12] = vce_buf_q1
-let vr[13] = vce_buf_q2
-let vr[14] = vce_buf_q3
-let vr[15] = vce_buf_q4
-let vr[16] = vce_buf_q0
-let vr[17] = vce_cm_q0
-let vr[18] = vce_cm_q1
+let vr[2] = vce_vga_q1
+let vr[3] = vce_vga_q2
+let vr[4] = vce_vga_q3
+let vr[5] = vce_vga_q4
+let vr[6] = vce_vga_q5
+let vr[7] = vce_vga_q6
+let vr[8] = vce_vga_q0
+let vr[9] = vce_buf_q1
+let vr[10] = vce_buf_q2
+let vr[11] = vce_buf_q3
+let vr[12] = vce_buf_q4
+let vr[13] = vce_buf_q0
+let vr[14] = vce_cm_q0
+let vr[15] = vce_cm_q1
 let x = vecmin(vr)
 echo "vce_rest_min_v = $&x"
 let x = vecmax(vr)
@@ -238,37 +242,22 @@ let vmin_in_q2 = vecmin(q)
 let vmax_in_q2 = vecmax(q)
 echo "vce_swing_in_q2_min = $&vmin_in_q2"
 echo "vce_swing_in_q2_max = $&vmax_in_q2"
-let q = v(xin.c1)-v(xin.s1)
-let vmin_in_q3 = vecmin(q)
-let vmax_in_q3 = vecmax(q)
-echo "vce_swing_in_q3_min = $&vmin_in_q3"
-echo "vce_swing_in_q3_max = $&vmax_in_q3"
-let q = v(xin.c2)-v(xin.s2)
-let vmin_in_q4 = vecmin(q)
-let vmax_in_q4 = vecmax(q)
-echo "vce_swing_in_q4_min = $&vmin_in_q4"
-echo "vce_swing_in_q4_max = $&vmax_in_q4"
-let q = v(xin.q0c)-v(xin.e0)
-let vmin_in_q0 = vecmin(q)
-let vmax_in_q0 = vecmax(q)
-echo "vce_swing_in_q0_min = $&vmin_in_q0"
-echo "vce_swing_in_q0_max = $&vmax_in_q0"
-let q = v(von)-v(xvga.e1)
+let q = v(xvga.cq1)-v(xvga.e1)
 let vmin_vga_q1 = vecmin(q)
 let vmax_vga_q1 = vecmax(q)
 echo "vce_swing_vga_q1_min = $&vmin_vga_q1"
 echo "vce_swing_vga_q1_max = $&vmax_vga_q1"
-let q = v(vop)-v(xvga.e2)
+let q = v(xvga.cq2)-v(xvga.e2)
 let vmin_vga_q2 = vecmin(q)
 let vmax_vga_q2 = vecmax(q)
 echo "vce_swing_vga_q2_min = $&vmin_vga_q2"
 echo "vce_swing_vga_q2_max = $&vmax_vga_q2"
-let q = v(xvga.e1)-v(xvga.t1)
+let q = v(xvga.c3)-v(xvga.t1)
 let vmin_vga_q3 = vecmin(q)
 let vmax_vga_q3 = vecmax(q)
 echo "vce_swing_vga_q3_min = $&vmin_vga_q3"
 echo "vce_swing_vga_q3_max = $&vmax_vga_q3"
-let q = v(xvga.e2)-v(xvga.t2)
+let q = v(xvga.c4)-v(xvga.t2)
 let vmin_vga_q4 = vecmin(q)
 let vmax_vga_q4 = vecmax(q)
 echo "vce_swing_vga_q4_min = $&vmin_vga_q4"
@@ -323,46 +312,45 @@ let vmin_cm_q1 = vecmin(q)
 let vmax_cm_q1 = vecmax(q)
 echo "vce_swing_cm_q1_min = $&vmin_cm_q1"
 echo "vce_swing_cm_q1_max = $&vmax_cm_q1"
-let vlo = vector(19)
-let vhi = vector(19)
+let vlo = vector(16)
+let vhi = vector(16)
 let vlo[0] = vmin_in_q1
 let vhi[0] = vmax_in_q1
 let vlo[1] = vmin_in_q2
 let vhi[1] = vmax_in_q2
-let vlo[2] = vmin_in_q3
-let vhi[2] = vmax_in_q3
-let vlo[3] = vmin_in_q4
-let vhi[3] = vmax_in_q4
-let vlo[4] = vmin_in_q0
-let vhi[4] = vmax_in_q0
-let vlo[5] = vmin_vga_q1
-let vhi[5] = vmax_vga_q1
-let vlo[6] = vmin_vga_q2
-let vhi[6] = vmax_vga_q2
-let vlo[7] = vmin_vga_q3
-let vhi[7] = vmax_vga_q3
-let vlo[8] = vmin_vga_q4
-let vhi[8] = vmax_vga_q4
-let vlo[9] = vmin_vga_q5
-let vhi[9] = vmax_vga_q5
-let vlo[10] = vmin_vga_q6
-let vhi[10] = vmax_vga_q6
-let vlo[11] = vmin_vga_q0
-let vhi[11] = vmax_vga_q0
-let vlo[12] = vmin_buf_q1
-let vhi[12] = vmax_buf_q1
-let vlo[13] = vmin_buf_q2
-let vhi[13] = vmax_buf_q2
-let vlo[14] = vmin_buf_q3
-let vhi[14] = vmax_buf_q3
-let vlo[15] = vmin_buf_q4
-let vhi[15] = vmax_buf_q4
-let vlo[16] = vmin_buf_q0
-let vhi[16] = vmax_buf_q0
-let vlo[17] = vmin_cm_q0
-let vhi[17] = vmax_cm_q0
-let vlo[18] = vmin_cm_q1
-let vhi[18] = vmax_cm_q1
+let vlo[2] = vmin_vga_q1
+let vhi[2] = vmax_vga_q1
+let vlo[3] = vmin_vga_q2
+let vhi[3] = vmax_vga_q2
+let vlo[4] = vmin_vga_q3
+let vhi[4] = vmax_vga_q3
+let vlo[5] = vmin_vga_q4
+let vhi[5] = vmax_vga_q4
+let vlo[6] = vmin_vga_q5
+let vhi[6] = vmax_vga_q5
+let vlo[7] = vmin_vga_q6
+let vhi[7] = vmax_vga_q6
+let vlo[8] = vmin_vga_q0
+let vhi[8] = vmax_vga_q0
+let vlo[9] = vmin_buf_q1
+let vhi[9] = vmax_buf_q1
+let vlo[10] = vmin_buf_q2
+let vhi[10] = vmax_buf_q2
+let vlo[11] = vmin_buf_q3
+let vhi[11] = vmax_buf_q3
+let vlo[12] = vmin_buf_q4
+let vhi[12] = vmax_buf_q4
+let vlo[13] = vmin_buf_q0
+let vhi[13] = vmax_buf_q0
+let vlo[14] = vmin_cm_q0
+let vhi[14] = vmax_cm_q0
+let vlo[15] = vmin_cm_q1
+let vhi[15] = vmax_cm_q1
+let q = v(xin.d2)-v(xin.s2)
+let x = vecmax(q)
+echo "vds_swing_in_sink_max = $&x"
+let x = vecmin(q)
+echo "vds_swing_in_sink_min = $&x"
 let x = vecmin(vlo)
 echo "vce_min_v = $&x"
 let x = vecmax(vhi)
