@@ -68,6 +68,40 @@ def test_eye_clean_and_isi():
     assert m["eye_ratio"] == pytest.approx((2 / 3 - 2 * h) / (2 / 3), abs=1e-9)
 
 
+
+@pytest.mark.parametrize("v1, v2", [(-0.3, 0.35), (-0.35, 0.3), (-11 / 30, 0.34), (-0.34, 11 / 30)])
+def test_rlm_fit_removes_pattern_isi(v1, v2):
+    # PRBS7 with pre- and post-cursors: the fit's levels give the circuit's own RLM, 0.9
+    levels = 2.5 + 1.2 * np.array([-1, v1, v2, 1])
+    x = IDEAL[SYMBOLS]
+    values = levels[SYMBOLS] + 1.2 * (0.06 * np.roll(x, 1) - 0.02 * np.roll(x, 2) + 0.03 * np.roll(x, -1))
+    m = hm.pam4_levels(*pam4_wave(values), SYMBOLS, UI, FIRST)
+    assert m["rlm_fit"] == pytest.approx(0.9, abs=1e-9)
+    assert np.diff(m["fitted_levels"]) == pytest.approx(np.diff(levels), abs=1e-9)
+    assert abs(m["rlm"] - 0.9) > 1e-3                    # the means keep the pattern's share
+
+
+def test_rlm_fit_refusals():
+    with pytest.raises(hm.MeasureError, match="too few"):
+        hm.fitted_levels(np.zeros(8), np.array([0, 1, 2, 3, 0, 1, 2, 3]))
+    with pytest.raises(hm.MeasureError, match="rank"):
+        symbols = np.array([0, 1, 2, 3] * 8)              # neighbours fixed by the level: undecided
+        hm.fitted_levels(IDEAL[symbols], symbols)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_overshoot(sign):
+    # one excursion 0.3 V past an outer level of 1.2 V, on either side: 25 %
+    t, v = pam4_wave(1.2 * IDEAL[SYMBOLS])
+    k = int(np.nonzero((SYMBOLS[:-1] == (3 if sign > 0 else 0)) & (SYMBOLS[1:] == SYMBOLS[:-1]))[0][0])
+    spike = FIRST + (k + 1) * UI
+    t = np.insert(t, k + 2, spike)
+    v = np.insert(v, k + 2, sign * 1.5)
+    m = hm.pam4_levels(t, v, SYMBOLS, UI, FIRST)
+    assert m["overshoot_pct"] == pytest.approx(25, abs=1e-6)
+    assert m["eye_ratio"] == pytest.approx(1, abs=1e-9)
+
+
 @pytest.mark.parametrize("levels, smallest", [
     ((-1, -0.4, 0.3, 1), 0), ((-1, -0.3, 0.3, 1), 1), ((-1, -0.3, 0.4, 1), 2)])
 def test_eye_smallest_of_three(levels, smallest):
@@ -228,6 +262,27 @@ def test_cli_vce(tmp_path, capsys, peak):
     assert code == 0 and float(figures["vce_peak_v"]) == pytest.approx(1.45)
     assert f"v(xq{peak + 1}c,xq{peak + 1}e) 1.4500 V at 0.7000 ns" in out
     assert run_cli(capsys, "vce", "--wave", "vce.txt", "--dir", tmp_path, "--t0-check")[0] != 0
+
+
+
+@pytest.mark.parametrize("order", [("lo.txt", "hi.txt"), ("hi.txt", "lo.txt")])
+def test_cli_vce_over_two_controls(tmp_path, capsys, order):
+    # the worse of the two files stands, whichever comes first; --smallest takes the least
+    t = np.linspace(0, 1e-9, 11)
+    lo, hi = np.full(11, 1.2), np.full(11, 1.1)
+    lo[3], hi[5], hi[8] = 1.47, 1.38, 0.52
+    write_wave(tmp_path / "lo.txt", t, {"vd": np.zeros(11), "vce_xq1": lo, "vce_xq2": np.full(11, 0.9)})
+    write_wave(tmp_path / "hi.txt", t, {"vd": np.zeros(11), "vce_xq1": hi, "vce_xq2": np.full(11, 0.8)})
+    code, figures, out = run_cli(capsys, "vce", "--wave", *order, "--column", "vd", "--dir", tmp_path)
+    assert code == 0 and float(figures["vce_peak_v"]) == pytest.approx(1.47)
+    assert "vce_xq1 1.4700 V at 0.3000 ns" in out
+    code, figures, out = run_cli(capsys, "vce", "--wave", *order, "--column", "vd", "--smallest",
+                                 "--figure", "vce_min_out_v", "--dir", tmp_path)
+    assert code == 0 and float(figures["vce_min_out_v"]) == pytest.approx(0.52)
+    assert "vce_xq1 0.5200 V at 0.8000 ns" in out
+    (tmp_path / order[1]).unlink()                      # one control's probes missing: no figure
+    code, figures, _ = run_cli(capsys, "vce", "--wave", *order, "--column", "vd", "--dir", tmp_path)
+    assert code != 0 and not figures
 
 
 GARBLED = {
