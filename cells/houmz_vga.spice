@@ -21,25 +21,25 @@ XRD e1 e2 gnd rppd w=4u l=2.5u
 
 * triode degeneration
 * Two sg13_hv NMOS with staggered gate ranges make the gain nearly linear in dB: MA turns on at
-* vgc = 0 and MB at mid-range. Together they give +10.5 dB at vgc = VCC, where both gates reach VCC.
+* vgc = 0 and MB at mid-range. Both gates reach VCC at vgc = VCC.
 XMA e1 ga e2 gnd sg13_hv_nmos w=50u l=0.45u ng=5
 XMB e1 gb e2 gnd sg13_hv_nmos w=40u l=0.45u ng=4
 
 * peaking zero
-* 75 fF across the emitters through a switch on ga, so the zero fades with the gain
-XCD1 e1 x1 cap_cmim w=10u l=10u
-XCD2 x2 e2 cap_cmim w=10u l=10u
+* 48 fF across the emitters through a switch on gb, so the zero fades in the upper half
+XCD1 e1 x1 cap_cmim w=8u l=8u
+XCD2 x2 e2 cap_cmim w=8u l=8u
 XMS x1 gb x2 gnd sg13_hv_nmos w=20u l=0.45u ng=4
 * 60 kohm rhigh give the switch's floating ends the emitters' DC level
 XRX1 e1 x1 gnd rhigh w=0.5u l=20u
 XRX2 e2 x2 gnd rhigh w=0.5u l=20u
 
 * gate dividers
-* ga = VCC - 0.27 (VCC - vgc): at vgc = 0 MA sits near its threshold (emitters at VCC - 2 VBE)
+* ga = VCC - 0.30 (VCC - vgc): at vgc = 0 MA sits near its threshold (emitters at VCC - 2 VBE - shift)
 XRA1 vcc ga gnd rhigh w=0.5u l=11u
 XRA2 ga vgc gnd rhigh w=0.5u l=25.7u
 XCA ga gnd cap_cmim w=20u l=20u
-* gb = VCC - 0.54 (VCC - vgc): MB reaches its threshold near vgc = VCC / 2
+* gb = VCC - 0.58 (VCC - vgc): MB reaches its threshold near vgc = VCC / 2
 XRB1 vcc gb gnd rhigh w=0.5u l=21.3u
 XRB2 gb vgc gnd rhigh w=0.5u l=15.4u
 XCB gb gnd cap_cmim w=20u l=20u

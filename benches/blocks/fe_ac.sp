@@ -152,9 +152,9 @@ let vce_buf_q1 = v(xbuf.cp)-v(bop)
 echo "vce_rest_buf_q1 = $&vce_buf_q1"
 let vce_buf_q2 = v(xbuf.cn)-v(bon)
 echo "vce_rest_buf_q2 = $&vce_buf_q2"
-let vce_buf_q3 = v(bop)-v(xbuf.s1)
+let vce_buf_q3 = v(xbuf.k1)-v(xbuf.s1)
 echo "vce_rest_buf_q3 = $&vce_buf_q3"
-let vce_buf_q4 = v(bon)-v(xbuf.s2)
+let vce_buf_q4 = v(xbuf.k2)-v(xbuf.s2)
 echo "vce_rest_buf_q4 = $&vce_buf_q4"
 let vce_buf_q0 = v(xbuf.q0c)-v(xbuf.e0)
 echo "vce_rest_buf_q0 = $&vce_buf_q0"
@@ -287,12 +287,12 @@ let vmin_buf_q2 = vecmin(q)
 let vmax_buf_q2 = vecmax(q)
 echo "vce_swing_buf_q2_min = $&vmin_buf_q2"
 echo "vce_swing_buf_q2_max = $&vmax_buf_q2"
-let q = v(bop)-v(xbuf.s1)
+let q = v(xbuf.k1)-v(xbuf.s1)
 let vmin_buf_q3 = vecmin(q)
 let vmax_buf_q3 = vecmax(q)
 echo "vce_swing_buf_q3_min = $&vmin_buf_q3"
 echo "vce_swing_buf_q3_max = $&vmax_buf_q3"
-let q = v(bon)-v(xbuf.s2)
+let q = v(xbuf.k2)-v(xbuf.s2)
 let vmin_buf_q4 = vecmin(q)
 let vmax_buf_q4 = vecmax(q)
 echo "vce_swing_buf_q4_min = $&vmin_buf_q4"
