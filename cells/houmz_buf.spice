@@ -5,10 +5,10 @@
 * Nx=6 at 8 mA of sink and 1 mA for OUT, 1.5 mA a stripe; OUT's 150 fF adds about 1.9 mA at 14 GHz
 XQ1 cp ip op gnd npn13G2 Nx=6
 XQ2 cn in on gnd npn13G2 Nx=6
-* 82 ohm drops 0.74 V and centres VCE in 0.45-1.6 V over the corners (62 ohm left 1.70 V at
+* 86 ohm drops 0.77 V and centres VCE in 0.45-1.6 V over the corners (82 ohm left 1.60 V at
 * ff_hot); 10 um wide for 11 mA
-XRC1 vcc cp gnd rppd w=10u l=2.885u
-XRC2 vcc cn gnd rppd w=10u l=2.885u
+XRC1 vcc cp gnd rppd w=10u l=3.03u
+XRC2 vcc cn gnd rppd w=10u l=3.03u
 * 1.35 pF bypass, corner at 1.4 GHz
 XCC1 cp gnd cap_cmim w=30u l=30u
 XCC2 cn gnd cap_cmim w=30u l=30u

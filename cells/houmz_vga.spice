@@ -35,13 +35,14 @@ XRX1 e1 x1 gnd rhigh w=0.5u l=20u
 XRX2 e2 x2 gnd rhigh w=0.5u l=20u
 
 * gate dividers
-* ga = VCC - 0.30 (VCC - vgc): at vgc = 0 MA sits near its threshold (emitters at VCC - 2 VBE - shift)
-XRA1 vcc ga gnd rhigh w=0.5u l=11u
-XRA2 ga vgc gnd rhigh w=0.5u l=25.7u
+* ga = VCC - 0.36 (VCC - vgc): at vgc = 0 MA sits 0.2 V or more under its threshold at every
+* corner, since a subthreshold MA expands large swings (rlm_lo 0.903 at ss_hot with 0.30)
+XRA1 vcc ga gnd rhigh w=0.5u l=13.2u
+XRA2 ga vgc gnd rhigh w=0.5u l=23.5u
 XCA ga gnd cap_cmim w=20u l=20u
-* gb = VCC - 0.58 (VCC - vgc): MB reaches its threshold near vgc = VCC / 2
-XRB1 vcc gb gnd rhigh w=0.5u l=21.3u
-XRB2 gb vgc gnd rhigh w=0.5u l=15.4u
+* gb = VCC - 0.62 (VCC - vgc): MB reaches its threshold near vgc = VCC / 2
+XRB1 vcc gb gnd rhigh w=0.5u l=22.8u
+XRB2 gb vgc gnd rhigh w=0.5u l=13.9u
 XCB gb gnd cap_cmim w=20u l=20u
 
 * split tails
