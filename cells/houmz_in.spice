@@ -21,7 +21,7 @@ XCL1 ep op cap_cmim w=36u l=36u
 XCL2 en on cap_cmim w=36u l=36u
 
 * tracking sinks
-* The VGA pair's VCE window is VCC - 4 VBE wide: 1.2 V at ss_cold, 0.5 V at ff_hot with no
+* The VGA pair rests at ecm + 4 VBE - VCC + shift: 1.2 V at ss_cold, 0.5 V at ff_hot with no
 * shift. Three HBT diodes and an NMOS diode from VCC through 5.6 kohm draw a current that is
 * near zero at ss_cold and about 0.06 mA at ff_hot; 56 times that in 150 ohm lowers op/on by up
 * to 0.5 V where the window would otherwise close.
