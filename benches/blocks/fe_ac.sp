@@ -1,4 +1,5 @@
 fe_ac: IN + VGA + BUF with the CM loop closed; gain, bandwidth, S11dd, DC levels, VCE
+* The operating point and the swing run at vgc = vgcv; give --at vgcv=0 for the lowest control.
 * Sources: 50 ohm each at the pads' DC level (VCC), 50 fF pad estimate a side.
 * VGA loads: coil model L1 (series L and R = 2 pi 14 GHz L / 10) from lp/ln to VCC.
 * BUF load: OUT's bottom pair stood in by two npn13G2 followers (3 x Nx=10 each, 30 mA ideal
@@ -67,7 +68,7 @@ ILN bon 0 1m
 
 .control
 set num_threads=1
-* ---- operating point at vgc = VCC: DC levels, currents, VCE at rest
+* ---- operating point at vgc = vgcv: DC levels, currents, VCE at rest
 op
 let x = v(inp)
 echo "pad_v = $&x"
@@ -183,7 +184,7 @@ let x = vecmin(vr)
 echo "vce_rest_min_v = $&x"
 let x = vecmax(vr)
 echo "vce_rest_max_v = $&x"
-* ---- small signal at vgc = VCC (source EMF 1 V differential: S21dd = vout_d / 0.5)
+* ---- small signal at vgc = vgcv (source EMF 1 V differential: S21dd = vout_d / 0.5)
 ac dec 40 1e8 2e11
 let gchdb = db(mag(v(bop)-v(bon))/0.5)
 let gindb = db(mag(v(iop)-v(ion))/mag(v(inp)-v(inn)))
