@@ -10,7 +10,7 @@ BUF's sinks reached 1.5455 V at ff_cold (vce bench, vgc = 0). They now have 12 o
 their collectors, since their collectors sit on OUT's ground-referenced inputs and take the
 whole swing.
 
-The residual offset met its stretch row with no change to DCOC: 10.8 mV at worst over 30
+The residual offset met its stretch row with no change to DCOC: 8.85 mV at worst over 30
 samples (offset bench, tt, schematic), against 19.7 mV before. IN's 150 ohm level-shift
 resistor carries DCOC's correction current, so the loop gain rose about two times, and the
 loop's phase margin stayed at 84 deg or more at every corner (loop bench).
