@@ -16,8 +16,10 @@ XCM   ecm cm ib_cm vcc gnd houmz_cm
 XDCOC outp outn in_op in_on ib_dcoc vcc vcco gnd houmz_dcoc
 XBIAS iref ib_in ib_vga ib_buf ib_out ib_cm ib_dcoc vcco vcc gnd houmz_bias
 * L1: VGA load coils to VCC; L2: back-termination coils to VCCO (values from the block benches)
-XL1P vga_lp vcc houmz_coil l=0.2n
-XL1N vga_ln vcc houmz_coil l=0.2n
+* L1 is only 50 pH: the VGA's switched emitter capacitor does the peaking, because its zero
+* moves down with the triode MOS's resistance at the slow corners, where a coil's moves up
+XL1P vga_lp vcc houmz_coil l=0.05n
+XL1N vga_ln vcc houmz_coil l=0.05n
 XL2P out_lp vcco houmz_coil l=0.2n
 XL2N out_ln vcco houmz_coil l=0.2n
 * estimated pad loads, 50 fF on each pad (the kit's bondpad model has no capacitance)

@@ -16,8 +16,9 @@ XRL1 lp op gnd rppd w=14u l=3.825u
 XRL2 ln on gnd rppd w=14u l=3.825u
 
 * fixed degeneration
-* 180 ohm sets the lowest gain
-XRD e1 e2 gnd rppd w=4u l=2.5u
+* 140 ohm sets the lowest gain; 180 ohm left 2.2 dB of peaking at ff_cold against the emitters'
+* capacitance
+XRD e1 e2 gnd rppd w=4u l=1.9u
 
 * triode degeneration
 * Two sg13_hv NMOS with staggered gate ranges make the gain nearly linear in dB: MA turns on at
@@ -26,10 +27,11 @@ XMA e1 ga e2 gnd sg13_hv_nmos w=50u l=0.45u ng=5
 XMB e1 gb e2 gnd sg13_hv_nmos w=40u l=0.45u ng=4
 
 * peaking zero
-* 48 fF across the emitters through a switch on gb, so the zero fades in the upper half
-XCD1 e1 x1 cap_cmim w=8u l=8u
-XCD2 x2 e2 cap_cmim w=8u l=8u
-XMS x1 gb x2 gnd sg13_hv_nmos w=20u l=0.45u ng=4
+* 0.15 pF across the emitters through a switch on gb, so the zero fades in the upper half.
+* The switch is 60 um so that its resistance stays well under the degeneration at ss_hot.
+XCD1 e1 x1 cap_cmim w=14u l=14u
+XCD2 x2 e2 cap_cmim w=14u l=14u
+XMS x1 gb x2 gnd sg13_hv_nmos w=60u l=0.45u ng=12
 * 60 kohm rhigh give the switch's floating ends the emitters' DC level
 XRX1 e1 x1 gnd rhigh w=0.5u l=20u
 XRX2 e2 x2 gnd rhigh w=0.5u l=20u
