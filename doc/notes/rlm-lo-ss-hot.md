@@ -18,3 +18,8 @@ the whole cause. The 0.42 share also left the law flat over its first quarter at
 larger input at the lowest gain in IN and the VGA pair, and the gain shelf of IN's 150 ohm
 below 530 MHz, which the PRBS7 pattern sees as level-dependent wander. The next run is pam4_lo
 at ss_hot with the shelf's bypass raised to 8 pF, then with the lowest gain raised 1 dB.
+
+Fourth attempt: the fixed degeneration went from 180 to 140 ohm (lowest gain up 1.7 dB at
+ss_hot) together with the overshoot changes (L1 50 pH, 0.15 pF switched peaking capacitor). The
+pam4_lo run at ss_hot (schematic front end, OUT extracted) gives rlm 0.942, eye_ratio 0.858 and
+overshoot 4.4 %, so rlm_lo is met there. Only this corner was run.
