@@ -19,7 +19,7 @@ XBIAS iref ib_in ib_vga ib_buf ib_out ib_cm ib_dcoc vcco vcc gnd houmz_bias
 XL1P vga_lp vcc houmz_coil l=0.2n
 XL1N vga_ln vcc houmz_coil l=0.2n
 * 100 pH on the back-terminations: the outputs overshoot less than with 200 pH, for RLM 0.931
-* against 0.929 at ss_hot (pam4 bench) and no loss of bandwidth (26.3 GHz, ac bench, ss_hot)
+* against 0.929 at ss_hot (pam4 bench), with 26.3 GHz of bandwidth (ac bench, ss_hot)
 XL2P out_lp vcco houmz_coil l=0.1n
 XL2N out_ln vcco houmz_coil l=0.1n
 * estimated pad loads, 50 fF on each pad (the kit's bondpad model has no capacitance)
