@@ -40,8 +40,8 @@ XRTB etb gnd gnd rppd w=120u l=0.74u
 * tail reference
 XQR cr tb er gnd npn13G2 Nx=1
 * 0.74 kohm rsil in series with 1.2 kohm rppd: the rsil's temperature coefficient cancels the
-* falling VBE difference between reference and tails, so the tails hold 32 mA within 1 % from
-* 0 to 95 C (29.3 to 32.3 mA with rppd alone)
+* rising VBE difference between reference and tails, so the tails hold 32 mA within 1.2 % from
+* 0 to 95 C (an rppd-only reference gave 29.3 mA at ss_hot and 32.3 mA at ss_cold)
 XRRS er er2 gnd rsil w=0.5u l=52u
 XRR er2 gnd gnd rppd w=1u l=4.35u
 * 5 kohm: keeps the reference's VCE off two VBE
@@ -55,7 +55,7 @@ XRPD tb gnd gnd rppd w=1u l=7.4u
 * auxiliary path to the middle bases: 3 mA a side
 XQX1A xa in  exa gnd npn13G2 Nx=2
 XQX1B xb ip  exb gnd npn13G2 Nx=2
-* 230 ohm: b2 moves 0.12 of the output, less than the share's 0.23, because Q2's VBE grows by
+* 255 ohm: b2 moves 0.12 of the output, less than the share's 0.23, because Q2's VBE grows by
 * about 0.1 V from 6 to 54 mA
 XRXE exa exb gnd rppd w=2u l=1.7u
 XQX2A b2a b2m xa gnd npn13G2 Nx=2
@@ -90,8 +90,8 @@ XRB2A b2a b2m gnd rppd w=1u l=3.6u
 XRB2B b2b b2m gnd rppd w=1u l=3.6u
 XRB3A b3a b3m gnd rppd w=1u l=3.6u
 XRB3B b3b b3m gnd rppd w=1u l=3.6u
-* 15.7 kohm: pulls b3m 0.1 V under the top bases' common mode, so the top cascodes QY3 swing
-* about 0.95 V rather than 0.85 V and stay off saturation on low symbols
+* 15.7 kohm: pulls b3m under the top bases' common mode, which lifts the top cascodes' VCE off
+* the knee on low symbols
 XRB3D b3m gnd gnd rppd w=1u l=60u
 XCB2M b2m gnd cap_cmim w=20u l=20u
 XCB3M b3m gnd cap_cmim w=20u l=20u

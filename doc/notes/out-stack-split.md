@@ -32,9 +32,9 @@ b2/out 0.22 and b3/out 0.59 at 1 GHz, with b2 leading the output by 15 deg at 14
 
 | change | devices |
 |---|---|
-| auxiliary gains: 230 ohm (XRXE) and 51 ohm (XRYE) between the auxiliary emitters, 80 ohm middle loads (XRX2A/B) | sizes |
+| auxiliary gains: 255 ohm (XRXE) and 51 ohm (XRYE) between the auxiliary emitters, 80 ohm middle loads (XRX2A/B) | sizes |
 | C_D 0.46 pF (XCD2A/B) and 0.1 pF (XCD3A/B): within 5 deg of the outputs at 14 GHz at all five corners | sizes |
-| 0.74 kohm rsil (XRRS, added) in series with the reference's rppd: 31.6 to 32.5 mA over the five corners | one device added |
+| 0.74 kohm rsil (XRRS, added) in series with the reference's rppd: 30.4 to 32.2 mA over the five corners | one device added |
 | tails and reference at 70 mV of degeneration (XRTA/B, XRTXA/B, XRTYA/B, XRR) | sizes |
 | t3: 21 ohm from VCCO and a 204 ohm pull-down (XRPT, added), so t3 follows 0.9 of VCCO and part of its drop is a resistor ratio | one device added |
 | b3m pulled 0.1 V under the top bases' common mode (XRB3D, added) | one device added |
