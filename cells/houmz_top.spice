@@ -1,13 +1,8 @@
-* houmz_top: the HOUMZ driver. Seven leaf blocks, the two pairs of shunt-peaking coils and the
-* estimated pad loads. Not a leaf: benches .include it (and the coil model) and signoff supplies
-* the leaves.
-* Signal path: pads -> IN (terminations, followers, level shift) -> VGA (gain control vgc) ->
-* BUF (followers) -> OUT (stacked output stage, VCCO) -> outp/outn.
-* Loops: CM holds OUT's bottom-emitter common mode (ecm) by the VGA's cm input; DCOC senses
-* outp/outn and injects its correction behind the terminations, at IN's follower outputs (DR9).
-* Ports: inp inn outp outn vgc iref vcc vcco gnd
+* houmz_top: HOUMZ driver
 .include cells/houmz_coil.spice
 .subckt houmz_top inp inn outp outn vgc iref vcc vcco gnd
+
+* signal path, loops and bias
 XIN   inp inn in_op in_on ib_in vcc gnd houmz_in
 XVGA  in_op in_on vga_op vga_on vga_lp vga_ln vgc cm ib_vga vcc gnd houmz_vga
 XBUF  vga_op vga_on buf_op buf_on ib_buf vcc gnd houmz_buf
@@ -15,14 +10,17 @@ XOUT  buf_op buf_on outp outn out_lp out_ln ecm ib_out vcco gnd houmz_out
 XCM   ecm cm ib_cm vcc gnd houmz_cm
 XDCOC outp outn in_op in_on ib_dcoc vcc vcco gnd houmz_dcoc
 XBIAS iref ib_in ib_vga ib_buf ib_out ib_cm ib_dcoc vcco vcc gnd houmz_bias
-* L1: VGA load coils to VCC; L2: back-termination coils to VCCO (values from the block benches)
+
+* VGA load coils
 XL1P vga_lp vcc houmz_coil l=0.2n
 XL1N vga_ln vcc houmz_coil l=0.2n
-* 100 pH on the back-terminations: the outputs overshoot less than with 200 pH, for RLM 0.931
+
+* back-termination coils, 100 pH: the outputs overshoot less than with 200 pH, for RLM 0.931
 * against 0.929 at ss_hot (pam4 bench), with 26.3 GHz of bandwidth (ac bench, ss_hot)
 XL2P out_lp vcco houmz_coil l=0.1n
 XL2N out_ln vcco houmz_coil l=0.1n
-* estimated pad loads, 50 fF on each pad (the kit's bondpad model has no capacitance)
+
+* estimated pad loads: the kit's bondpad model has no capacitance
 CPADIP inp gnd 50f
 CPADIN inn gnd 50f
 CPADOP outp gnd 50f
