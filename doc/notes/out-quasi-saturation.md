@@ -31,3 +31,24 @@ Every OUT HBT must keep VCE at or above 0.52 V over the full-swing burst at VCCO
 knee at the 54 mA peak (0.48 V) plus 0.04 V, which also covers the overshoot's 2.0 mA a stripe.
 The vce bench prints the figure as vce.vce_min_out_v (the smallest VCE of any OUT HBT at either
 gain control).
+
+## Where the design stands
+
+The vce bench at VCCO 4.75 V (schematic, 210a9b3, both gain controls) gives the smallest VCE of
+any OUT HBT below. The auxiliary pairs' tails (QTXA/B, QTYA/B) sit lowest at every corner,
+because the auxiliary emitters follow the full input swing (about 0.14 V a side) above 70 mV of
+tail degeneration. The stack's own devices dip lowest at the lowest gain control, where the
+front end's peaking makes the outputs overshoot.
+
+| corner | vce_min_out_v (V) | device, control | stack devices at vgc = 0 / vgc = VCC (V) |
+|---|---|---|---|
+| tt | 0.432 | Q2B and QTXB, vgc = 0 | 0.43 / 0.50 |
+| ss_hot | 0.397 | QTXB, vgc = 0 | 0.46 / 0.50 |
+| ss_cold | 0.384 | QTXB, vgc = 0 | 0.41 / 0.47 |
+| ff_cold | 0.419 | Q2B, vgc = 0 | 0.42 / 0.51 |
+| ff_hot | 0.467 | Q3A, vgc = 0 | 0.47 / 0.51 |
+
+The limit of 0.52 V is missed at every corner. Meeting it needs the auxiliary tails' VCE raised
+by about 0.14 V (a higher bottom-emitter level, which the stack cannot spare at 4.75 V, or
+auxiliary pairs whose emitters do not follow the whole input) and the overshoot at the lowest
+control removed at its source in the front end.
