@@ -19,9 +19,9 @@ XQ3A op  b3a c2a gnd npn13G2 Nx=10 m=3
 XQ2B c2b b2b c1b gnd npn13G2 Nx=10 m=3
 XQ3B on  b3b c2b gnd npn13G2 Nx=10 m=3
 
-* back-termination, 50 ohm; 25 um wide for 30 mA DC
-XRBTA op lp gnd rppd w=25u l=4.54u
-XRBTB on ln gnd rppd w=25u l=4.54u
+* back-termination, 50 ohm; 27 um wide for 32 mA DC at 1.2 mA/um
+XRBTA op lp gnd rppd w=27u l=4.90u
+XRBTB on ln gnd rppd w=27u l=4.90u
 
 * emitter degeneration, 7.6 ohm: +12.6 dB into 25 ohm a side
 XRE ea eb gnd rppd w=40u l=0.9u
@@ -78,8 +78,9 @@ XQY2A ya2 b2m ya1 gnd npn13G2 Nx=5
 XQY2B yb2 b2m yb1 gnd npn13G2 Nx=5
 XQY3A b3a b3m ya2 gnd npn13G2 Nx=5
 XQY3B b3b b3m yb2 gnd npn13G2 Nx=5
-XRY3A t3 b3a gnd rppd w=6u l=1.6u
-XRY3B t3 b3b gnd rppd w=6u l=1.6u
+* 80 ohm loads, 7 um wide for 7.5 mA
+XRY3A t3 b3a gnd rppd w=7u l=1.87u
+XRY3B t3 b3b gnd rppd w=7u l=1.87u
 XQTYA eya tb etya gnd npn13G2 Nx=5
 XQTYB eyb tb etyb gnd npn13G2 Nx=5
 XRTYA etya gnd gnd rppd w=30u l=0.73u
@@ -96,10 +97,10 @@ XRB3D b3m gnd gnd rppd w=1u l=60u
 XCB2M b2m gnd cap_cmim w=20u l=20u
 XCB3M b3m gnd cap_cmim w=20u l=20u
 
-* top tap: 21 ohm from VCCO and 204 ohm to ground (20 mA). The pull-down makes t3 follow 0.9 of
-* VCCO and takes part of its drop off the rppd tolerance, so the top device shares the rail's
-* and Rbt's changes with the lower two
-XRLT vcco t3 gnd rppd w=30u l=2.15u
+* top tap: 21 ohm from VCCO, 36 um wide for 42 mA, and 204 ohm to ground (20 mA). The pull-down
+* makes t3 follow 0.9 of VCCO and takes part of its drop off the rppd tolerance, so the top
+* device shares the rail's and Rbt's changes with the lower two
+XRLT vcco t3 gnd rppd w=36u l=2.58u
 XRPT t3 gnd gnd rppd w=20u l=15.4u
 XCT3 t3 gnd cap_cmim w=30u l=30u
 
