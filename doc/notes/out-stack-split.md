@@ -9,7 +9,8 @@ device dipped while the lower two spiked. At ss_hot with VCCO 4.75 V the bottom 
 0.42 V on low symbols, in quasi-saturation (rlm 0.919, pam4 bench, ss_hot).
 
 benches/blocks/out_dc.sp now reports the VCE window of every OUT HBT for a settled 0-3-0 step
-of 2.4 Vppd at VCCO 4.75, 5.0 and 5.25 V, with ecm held at 0.70 V. At 681497e it gave, for the
+of 2.4 Vppd at VCCO 4.75, 5.0 and 5.25 V. The runs in this note held ecm at 0.70 V; the bench
+now holds it at 0.70 V x VCC / 3.3 V, where the CM loop puts it. At 681497e it gave, for the
 bottom, middle and top devices at tt and 5.0 V, swings of 0.63, 0.49 and 0.42 V and ratios
 b2/out 0.22 and b3/out 0.59 at 1 GHz, with b2 leading the output by 15 deg at 14 GHz.
 
