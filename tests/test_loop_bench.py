@@ -41,8 +41,7 @@ def test_loop_bench_matches_top():
 
 
 def test_a_changed_top_is_seen(tmp_path):
-    text = (ROOT / "benches/loop.sp").read_text().replace("XL1P vga_lp vcc houmz_coil l=0.2n",
-                                                          "XL1P vga_lp vcc houmz_coil l=0.3n")
-    assert bench_wiring(text) != top_wiring()
+    text = re.sub(r"(XL1P vga_lp vcc houmz_coil l=)\S+", r"\g<1>0.3n", (ROOT / "benches/loop.sp").read_text())
+    assert "l=0.3n" in text and bench_wiring(text) != top_wiring()
     text = (ROOT / "benches/loop.sp").read_text().replace("XDCOC spx snx in_op in_on", "XDCOC snx spx in_op in_on")
     assert bench_wiring(text) != top_wiring()
