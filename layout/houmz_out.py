@@ -5,7 +5,7 @@ import sys
 
 import pya
 
-# device sizes (cells/houmz_out.spice as at 9f23d53)
+# device sizes (cells/houmz_out.spice as at aae523a)
 NPN = {
     'Q1': 8, 'Q2': 10, 'Q3': 10, 'QT': 10,
     'QX1': 2, 'QX2': 2, 'QTX': 2,
@@ -14,14 +14,15 @@ NPN = {
 }
 COPIES = {'Q1': 4, 'Q2': 3, 'Q3': 3, 'QT': 2}
 RPPD = {
-    'RBT': (25, 4.54), 'RE': (40, 0.9), 'REA': (2, 7.4), 'RT': (120, 0.74),
+    'RBT': (27, 4.90), 'RE': (40, 0.9), 'REA': (2, 7.4), 'RT': (120, 0.74),
     'RR': (1, 4.35), 'RRC': (1, 19.1), 'RH': (1, 4.0), 'RPD': (1, 7.4),
     'RXE': (2, 1.7), 'RX2': (4, 0.97), 'RTX': (12, 0.73),
-    'RYE': (6, 0.9), 'RY3': (6, 1.6), 'RTY': (30, 0.73),
+    'RYE': (6, 0.9), 'RY3': (7, 1.87), 'RTY': (30, 0.73),
     'RB2': (1, 3.6), 'RB3': (1, 3.6), 'RB3D': (1, 60),
-    'RLT': (30, 2.15), 'RPT': (20, 15.4), 'RD1': (1, 12.4), 'RD2': (1, 12.2), 'RCF2': (8, 1.27),
+    'RLT': (18, 2.58), 'RPT': (20, 15.4), 'RD1': (1, 12.4), 'RD2': (1, 12.2), 'RCF2': (8, 1.27),
     'RLB': (2, 21.3),
 }
+# RLT (36 um in the schematic) is drawn as two 18 um halves side by side in the bottom row
 RSIL = {'RRS': (0.5, 52)}
 CMIM = {'CB2M': 20, 'CB3M': 20, 'CN2': 20, 'CT3': 30, 'CT2': 30, 'CD2': 17.5, 'CD3': 8}
 
@@ -470,7 +471,8 @@ for side in (A, B):
     # loads and common-mode resistors, bottom pads on the b2 and b3 rails
     rx2_bottom, rx2_top = rppd(side, LOAD_X + 2.0, Y_LOAD2, *RPPD['RX2'])
     rb2_bottom, rb2_top = rppd(side, RB_X, Y_LOAD2, *RPPD['RB2'])
-    ry3_bottom, ry3_top = rppd(side, LOAD_X, Y_LOAD3, *RPPD['RY3'])
+    # 7 um wide: its left edge moves out by the extra 1 um, clear of the stack's pSD
+    ry3_bottom, ry3_top = rppd(side, LOAD_X - 1.0, Y_LOAD3, *RPPD['RY3'])
     rb3_bottom, rb3_top = rppd(side, RB_X, Y_LOAD3, *RPPD['RB3'])
 
     # t2 and t3 on Metal4 over the X chain
@@ -552,7 +554,7 @@ ROW = [
     ('rppd', 'RD1', ('vcco', 'n2')), ('rppd', 'RD2', ('n2', 'xd')),
     ('npn', 'QD3', ('xd', 'xd', 'xd2')), ('npn', 'QD2', ('xd2', 'xd2', 'xd1')), ('npn', 'QD1', ('xd1', 'xd1', 'gnd')),
     ('npn', 'QF2', ('cf2', 'n2', 't2')), ('rppd', 'RCF2', ('t3', 'cf2')), ('rppd', 'RLB', ('t2', 'gnd')),
-    ('rppd', 'RLT', ('vcco', 't3')), ('rppd', 'RPT', ('t3', 'gnd')),
+    ('rppd', 'RLT', ('vcco', 't3')), ('rppd', 'RLT', ('vcco', 't3')), ('rppd', 'RPT', ('t3', 'gnd')),
 ]
 # the two long resistors lie flat above the row, their heads clear of the row's stubs
 FLAT = [('rppd', 'RB3D', ('gnd', 'b3m'), -3.0), ('rsil', 'RRS', ('er2', 'er'), 62.0)]
