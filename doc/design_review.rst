@@ -105,7 +105,7 @@ sign-off run named in the README's results table.
    * - S3
      - VGA saturates at ff_hot at reduced gain.
      - high
-     - @S3FIX@
+     - IN's level shift now tracks VCC and temperature (a 150 ohm rppd fed by a sink mirrored from a three-diode-plus-NMOS stack: 0.056 V at ss_cold, 0.19 V at tt, 0.47 V at ff_hot), 15 ohm in each VGA pair collector and 28 ohm in each tail collector; the lowest gain's degeneration is 140 ohm (doc/notes/vga-vce-window-corners.md, doc/notes/rlm-lo-ss-hot.md).
      - pam4_lo bench, rows main_lo and rlm_lo; vce_other at both controls.
      - @S3@
    * - R1
@@ -113,14 +113,14 @@ sign-off run named in the README's results table.
        IN's sink 1.698 V; at ss_cold the VGA pair 1.827 V.
      - high
      - The vce bench runs the lowest and the highest control and judges the worse (benches/gen_vce.py).
-       @R1FIX@
+       IN's sinks are sg13_hv NMOS behind 260 ohm (the followers' emitters span 2.0 to 2.9 V over the corners, too wide for an HBT); the VGA pair and tails have collector drops and IN's tracking shift centres the pair's VCE window; BUF's collector drop is 86 ohm with 12 ohm in its sinks' collectors.
      - vce bench, rows vce_peak, vce_other, hv_vds at every corner.
      - @R1@
    * - R2
      - The stack splits the swing 0.57/0.44/0.35; bottom devices at 0.42 V on low symbols at
        ss_hot with VCCO 4.75 V.
      - high
-     - @R2FIX@
+     - The auxiliary gains are set under the ideal shares (b2 0.12 and b3 0.49 of the output), because Q2's and Q3's VBE grow about 0.1 V from 6 to 54 mA; C_D (0.46 and 0.1 pF) within 5 degrees of the outputs at 14 GHz at all five corners; an rsil in the reference holds the tails within 1.2 % over temperature; t3 follows 0.9 of VCCO (21 ohm from VCCO, 204 ohm to ground); the top cascodes' bases sit 0.1 V under b3m (doc/notes/out-stack-split.md). A project row holds every OUT HBT's VCE at 0.52 V or more at VCCO 4.75 V: the 0.48 V knee of gm at the 54 mA peak, 95 C, wcs, plus 40 mV (doc/notes/out-quasi-saturation.md).
      - vce bench at VCCO 4.75 V, project row vce_min_out; out_dc block bench at every corner.
      - @R2@
    * - R3
@@ -155,14 +155,14 @@ sign-off run named in the README's results table.
      - The gain control is dead from 0 to 2.1 V and rises 20 dB/V at the top, with 3 dB of
        peaking at low control.
      - high
-     - @R7FIX@
-     - @R7RUN@
+     - Each triode gate is a rhigh divider between VCC and vgc, and the degeneration is two staggered sg13_hv NMOS (MA 50 um on 0.36 of the control, MB 40 um on 0.62), so vgc = 0 puts the gates near their threshold and the gain rises nearly linearly in dB; the switched peaking capacitor (0.15 pF) sits on MB's gate (doc/notes/gain-control-law.md).
+     - benches/blocks/fe_law.sp: gain and peaking at nine control points; rows gain_1g and main_lo.
      - @R7@
    * - R8
      - The output overshoots by a quarter of its outer level (tt, main job).
      - medium
-     - @R8FIX@
-     - pam4 bench prints overshoot_pct; @R8RUN@
+     - Cause: the shunt-peaking coils (200 pH each) and the VGA's emitter capacitance peaked most at the fast corners (54 % small-signal overshoot at ff_cold). L1 is 50 pH and L2 100 pH, the VGA peaks by its switched emitter capacitor, whose zero moves down at the slow corners where a coil's moves up, and the lowest gain's degeneration is 140 ohm (doc/notes/overshoot-corners.md). Project rows overshoot and overshoot_lo hold it at 15 % or less; the vce rows are judged on the bench's 0-3-0 steps with the overshoot present.
+     - pam4 bench prints overshoot_pct; rows overshoot and overshoot_lo; benches/blocks/drv_step.sp at both controls.
      - @R8@
    * - R9
      - The main job ran six transients.
@@ -173,6 +173,6 @@ sign-off run named in the README's results table.
    * - X1
      - Crossed corners outside the locked ones.
      - medium
-     - @X1FIX@
+     - Four crossings run outside CI: fast and hot with both rails low, slow and cold with both rails high, slow transistors with fast passives, fast transistors with slow passives (benches/blocks/blocks.toml).
      - ``make crossed`` (doc/crossed_corners.md).
      - @X1@

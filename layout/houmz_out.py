@@ -628,21 +628,29 @@ y = GND_Y - TRACK - 2.0
 for net, w, thick in WIDE:
     track_y[net] = (y - w, y)
     y -= w + (2.4 if thick or net == 't2' else LANE_GAP)
-rows = []
-for net in sorted(reach, key=lambda n: reach[n][0]):
-    if net in track_y:
-        continue
-    x0, x1 = reach[net]
+# the auxiliary emitters swing with the input: they get rows of their own, then the AC-grounded
+# b3m and b2m, then a gap, so the reference's high-impedance nets (er, er2, cr, ib) run clear
+# of them (12 fF from eyb to er modulated every tail's current by 10 %)
+SIGNAL = ('exa', 'exb', 'eya', 'eyb')
+SHIELD = ('b3m', 'b2m')
+for group, gap in ((SIGNAL, 0.0), (SHIELD, 0.0), (None, 3.0)):
+    y -= gap
+    rows = []
+    for net in sorted(reach, key=lambda n: reach[n][0]):
+        if net in track_y or (group is not None and net not in group) or \
+                (group is None and net in SIGNAL + SHIELD):
+            continue
+        x0, x1 = reach[net]
+        for row in rows:
+            if row[-1][1] + 1.5 < x0:
+                row.append((net, x1))
+                break
+        else:
+            rows.append([(net, x1)])
     for row in rows:
-        if row[-1][1] + 1.5 < x0:
-            row.append((net, x1))
-            break
-    else:
-        rows.append([(net, x1)])
-for row in rows:
-    for net, _ in row:
-        track_y[net] = (y - LANE, y)
-    y -= LANE + LANE_GAP
+        for net, _ in row:
+            track_y[net] = (y - LANE, y)
+        y -= LANE + LANE_GAP
 FLAT_Y = y - 2.4
 ROW_TOP = FLAT_Y - 3.0
 
