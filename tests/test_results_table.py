@@ -36,3 +36,13 @@ def test_unmet_and_missing(tmp_path):
 def test_garbled_value_fails(tmp_path):
     with pytest.raises(ValueError):
         rt.table(run_folder(tmp_path, [("gain_1g", "tt", "22.6x")]), "test run")
+
+
+def test_source_and_other_configuration(tmp_path):
+    # a named source replaces signoff's word; another configuration's rows come without a caption
+    table = rt.table(run_folder(tmp_path, [("gain_1g", "tt", 22.6)]), "test run", source="OUT extracted")
+    assert line(table, "gain_1g").endswith("| yes | OUT extracted |")
+    (tmp_path / "out").mkdir()
+    extra = rt.table(run_folder(tmp_path / "out", [("out_gain_1g", "tt", 12.8)]), "test run",
+                     "signoff/houmz_out.toml", "OUT extracted", caption=False)
+    assert not extra.startswith("Figures") and "| 12.8 dB | tt | yes | OUT extracted |" in line(extra, "out_gain_1g")
