@@ -1,9 +1,4 @@
-* houmz_bias: bias references of HOUMZ (VCC 3.3 V; VCCO only gates OUT's reference)
-* iref: 100 uA forced in from VCC. One reference: iref on a degenerated sg13_hv NMOS diode, copied
-* once into a degenerated sg13_hv PMOS diode; six degenerated PMOS copies source 100 uA from VCC into
-* the blocks' ib pins. ib_out passes a PMOS switch that is on only while VCCO is up (DR8).
-* Block figures (benches/blocks/bias_out.sp): 100.1..101.0 uA out of each pin over the five corners,
-* -0.3 % at most from 0.8 to 2.2 V on the pin; ib_out 0.4 nA at most with VCCO at 0 V; 0.82 mA (tt).
+* houmz_bias: bias references
 .subckt houmz_bias iref ib_in ib_vga ib_buf ib_out ib_cm ib_dcoc vcco vcc gnd
 *
 * ---- reference: iref on an NMOS diode, 40/2 um (80 um2 for matching, W/L 20 for a low VGS);
@@ -31,7 +26,7 @@ XMP5  ib_cm   pr  sp5  vcc  sg13_hv_pmos w=80u l=2u ng=8
 XRP6  vcc  sp6  gnd  rppd w=1u l=11.3u
 XMP6  ib_dcoc pr  sp6  vcc  sg13_hv_pmos w=80u l=2u ng=8
 *
-* ---- ib_out gate (DR8): 0.298 x VCCO on gsw by two rhigh (1.49 V at 5.0 V, 1.56 V at 5.25 V:
+* ---- ib_out gate: 0.298 x VCCO on gsw by two rhigh (1.49 V at 5.0 V, 1.56 V at 5.25 V:
 * far under any rating with VCC at 0 V); ib_out reaches half its current at VCCO 2.39..2.70 V
 XRG1  vcco gsw  gnd  rhigh w=0.5u l=118u
 XRG2  gsw  gnd  gnd  rhigh w=0.5u l=50u

@@ -1,15 +1,8 @@
-* houmz_dcoc: offset loop of HOUMZ (VCC 3.3 V; followers on VCCO 5.0 V)
-* sp/sn: the driver outputs (VCCO - 1.5 V). Per side: rhigh/cap_cmim pre-filter (9.4 MHz at tt),
-* npn13G2 follower with its collector rppd from VCCO and an rppd sink, rhigh low-pass into a cap_cmim
-* across the two sides (the loop's one dominant pole, 15 kHz at tt); sg13_hv NMOS pair with rppd loads
-* (its gates draw no DC through the rhigh); degenerated sg13_hv NMOS pair whose drains, each with a
-* PMOS source returning the quiescent current, sink the correction current from cp/cn (IN's op/on,
-* about 2.17 V): at rest 6-13 uA flows out of cp/cn over the corners.
-* Sense: sp above sn -> cp sinks more than cn (pulls IN's op down: negative feedback).
-* Block figures (benches/blocks/dcoc_*.sp, stand-in driver, tt): loop gain 30 at 13 V/V and 6.9 at
-* 3 V/V, unity gain 0.46 MHz, phase margin 88.8 deg; 1.78 mA in all.
+* houmz_dcoc: offset loop
 .subckt houmz_dcoc sp sn cp cn ib vcc vcco gnd
-*
+
+* sp above sn makes cp sink more than cn, which pulls IN's op down: negative feedback
+
 * ---- bias: ib (100 uA from BIAS) -> npn diode -> PMOS reference -> sg13_hv NMOS sink line nb
 * ib lands on a Nx=1 diode with 1.5 kohm (0.15 V): the pin sits at 0.94 V (tt)
 XQB0  ib   ib   eb0  gnd npn13G2 Nx=1

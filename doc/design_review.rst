@@ -26,7 +26,7 @@ sign-off run named in the README's results table.
        middle base, two for the top base), cascode bases at the upper bases' common modes.
      - vce bench, row vce_peak (every OUT HBT probed by name, benches/gen_vce.py); planted fault
        aux_swap.
-     - @DR1@
+     - vce_peak met at five corners (1.409 V at ff_hot the highest, extracted OUT). The planted fault aux_swap is not caught: its copy reads 2.59 V at ff_cold but stops or misses its swing at three corners (pending).
    * - DR2
      - A pattern's first symbol stored as offset by the offset loop (about 1.2 V of level shift).
      - high
@@ -41,26 +41,26 @@ sign-off run named in the README's results table.
      - Upper-base DC from a ladder across the stack; bottom-emitter common mode held at 0.70 V
        by the CM loop; a fifth locked corner with crossed rails.
      - Rows swing_p1db, vce_peak, rlm, main_all at five corners; cm_pm.
-     - @DR3@
+     - swing_p1db 2.95 Vppd, rlm 0.923 (ff_hot), main_all 0.871 (ss_hot), cm_pm 89.5 degrees at worst, all met. The smallest VCE at VCCO 4.75 V misses its 0.52 V row (0.407 V at ss_hot, pending).
    * - DR4
      - Devices outside OUT over their safe area (BUF follower 1.6 to 1.8 V, DCOC pair, VGA's
        sg13_hv gate).
      - high
      - BUF collector rppd drop; DCOC pre-filter and VCCO-fed follower; sg13_hv within 3.3 V.
      - Project rows vce_other and hv_vds (vce bench, both controls, every corner).
-     - @DR4@
+     - vce_other 1.554 V and hv_vds 2.39 V at worst (ff_hot), both controls, met.
    * - DR5
      - Gain at ss_hot about 17.8 dB.
      - high
      - Gain moved into OUT (+12.5 dB) with the VGA at +10.5 dB.
      - Row gain_1g at every corner.
-     - @DR5@
+     - gain_1g 20.44 dB at ss_hot, met.
    * - DR6
      - Bandwidth at ss_hot about 15 to 16 GHz.
      - high
      - VGA and OUT sized for 30 GHz or more at ss_hot with their coils.
      - Row bw_3db at every corner.
-     - @DR6@
+     - bw_3db 20.4 GHz at ss_hot with OUT extracted, met.
    * - DR7
      - Bench references undefined (gain against EMF, swing peak to peak).
      - medium
@@ -80,7 +80,7 @@ sign-off run named in the README's results table.
      - Injection behind the terminations; phase margin from the signed return ratio, a positive
        DC return prints 0.
      - Rows s11 (from 100 kHz) and loop_pm; stretch row offset.
-     - @DR9@
+     - s11 -16.4 dB, loop_pm 84.2 degrees (ss_cold), offset 11.1 mV over 30 samples (stretch, met).
    * - DR10
      - CI cost at the edge of 30 minutes.
      - low
@@ -107,7 +107,7 @@ sign-off run named in the README's results table.
      - high
      - IN's level shift now tracks VCC and temperature (a 150 ohm rppd fed by a sink mirrored from a three-diode-plus-NMOS stack: 0.056 V at ss_cold, 0.19 V at tt, 0.47 V at ff_hot), 15 ohm in each VGA pair collector and 28 ohm in each tail collector; the lowest gain's degeneration is 140 ohm (doc/notes/vga-vce-window-corners.md, doc/notes/rlm-lo-ss-hot.md).
      - pam4_lo bench, rows main_lo and rlm_lo; vce_other at both controls.
-     - @S3@
+     - main_lo met at five corners (0.886 at ss_hot); rlm_lo met at four corners (0.943 at ss_hot, the lowest) and not measured at ss_cold, where the 2.0 Vppd run's amplitude correction alternates between two sampling phases (pending).
    * - R1
      - VCE rows judged at maximum control only: at ff_hot with vgc = 0, OUT's XQ1B 1.519 V and
        IN's sink 1.698 V; at ss_cold the VGA pair 1.827 V.
@@ -115,14 +115,14 @@ sign-off run named in the README's results table.
      - The vce bench runs the lowest and the highest control and judges the worse (benches/gen_vce.py).
        IN's sinks are sg13_hv NMOS behind 260 ohm (the followers' emitters span 2.0 to 2.9 V over the corners, too wide for an HBT); the VGA pair and tails have collector drops and IN's tracking shift centres the pair's VCE window; BUF's collector drop is 86 ohm with 12 ohm in its sinks' collectors.
      - vce bench, rows vce_peak, vce_other, hv_vds at every corner.
-     - @R1@
+     - Met at five corners at both controls (figures under DR1 and DR4).
    * - R2
      - The stack splits the swing 0.57/0.44/0.35; bottom devices at 0.42 V on low symbols at
        ss_hot with VCCO 4.75 V.
      - high
      - The auxiliary gains are set under the ideal shares (b2 0.12 and b3 0.49 of the output), because Q2's and Q3's VBE grow about 0.1 V from 6 to 54 mA; C_D (0.46 and 0.1 pF) within 5 degrees of the outputs at 14 GHz at all five corners; an rsil in the reference holds the tails within 1.2 % over temperature; t3 follows 0.9 of VCCO (21 ohm from VCCO, 204 ohm to ground); the top cascodes' bases sit 0.1 V under b3m (doc/notes/out-stack-split.md). A project row holds every OUT HBT's VCE at 0.52 V or more at VCCO 4.75 V: the 0.48 V knee of gm at the 54 mA peak, 95 C, wcs, plus 40 mV (doc/notes/out-quasi-saturation.md).
      - vce bench at VCCO 4.75 V, project row vce_min_out; out_dc block bench at every corner.
-     - @R2@
+     - Fixed for the split (out_dc block bench, doc/notes/out-stack-split.md); the vce_min_out row is open at every corner, 0.407 V at worst (pending).
    * - R3
      - RLM levels include the pattern's inter-symbol interference.
      - medium
@@ -131,7 +131,7 @@ sign-off run named in the README's results table.
        preceding symbols and one following.
      - tests/test_houmz_meas.py (test_rlm_fit_removes_pattern_isi, both worst cases of each
        side, and the refusals).
-     - @R3@
+     - Fixed; rlm and rlm_fit agree within 0.003 at every corner (0.923 at ff_hot), so the worst RLM there is compression, not the pattern.
    * - R4
      - The vce row accepted a swing up to 2 % low.
      - medium
@@ -150,20 +150,20 @@ sign-off run named in the README's results table.
      - low
      - Every source file starts with a title line; comments are labels and size reasons.
      - Read file by file.
-     - @R6@
+     - Applied to every cell, script and test; the block benches keep their own comment headers.
    * - R7
      - The gain control is dead from 0 to 2.1 V and rises 20 dB/V at the top, with 3 dB of
        peaking at low control.
      - high
      - Each triode gate is a rhigh divider between VCC and vgc, and the degeneration is two staggered sg13_hv NMOS (MA 50 um on 0.36 of the control, MB 40 um on 0.62), so vgc = 0 puts the gates near their threshold and the gain rises nearly linearly in dB; the switched peaking capacitor (0.15 pF) sits on MB's gate (doc/notes/gain-control-law.md).
      - benches/blocks/fe_law.sp: gain and peaking at nine control points; rows gain_1g and main_lo.
-     - @R7@
+     - Monotonic at tt, ss_hot and ff_cold (fe_law, OUT schematic): 11.5 to 22.3 dB at tt, 11.0 to 20.4 dB at ss_hot, 11.9 to 23.4 dB at ff_cold; peaking 1.5 dB at most, at vgc = 0 at ff_cold.
    * - R8
      - The output overshoots by a quarter of its outer level (tt, main job).
      - medium
      - Cause: the shunt-peaking coils (200 pH each) and the VGA's emitter capacitance peaked most at the fast corners (54 % small-signal overshoot at ff_cold). L1 is 50 pH and L2 100 pH, the VGA peaks by its switched emitter capacitor, whose zero moves down at the slow corners where a coil's moves up, and the lowest gain's degeneration is 140 ohm (doc/notes/overshoot-corners.md). Project rows overshoot and overshoot_lo hold it at 15 % or less; the vce rows are judged on the bench's 0-3-0 steps with the overshoot present.
      - pam4 bench prints overshoot_pct; rows overshoot and overshoot_lo; benches/blocks/drv_step.sp at both controls.
-     - @R8@
+     - overshoot met at five corners (11.6 % at ff_cold the highest); overshoot_lo open at ff_cold, 24.1 % (pending).
    * - R9
      - The main job ran six transients.
      - low
@@ -175,4 +175,4 @@ sign-off run named in the README's results table.
      - medium
      - Four crossings run outside CI: fast and hot with both rails low, slow and cold with both rails high, slow transistors with fast passives, fast transistors with slow passives (benches/blocks/blocks.toml).
      - ``make crossed`` (doc/crossed_corners.md).
-     - @X1@
+     - Two crossings fail (doc/crossed_corners.md). Fast transistors with slow passives: DCOC's follower XQFN1 reaches 1.92 V against the card's 1.6 V and OUT's stack falls to 0.30 V, as OUT's tails copy a fixed current through resistors against only 70 mV of degeneration. Slow transistors with fast passives: the driver reaches only 2.36 Vppd, so the vce rows print nothing, and OUT's block bench reaches 1.52 V. Both are listed in pending; the smallest-VCE row is missed at all four, as at the locked corners.

@@ -23,9 +23,8 @@ CORNERS = {
 BLOCK_CHECKS = {
     "fe_ac": [("vce_max_v", "max", 1.6, "IN, VGA, BUF and CM HBTs under the card's 1.6 V with the swing")],
     "fe_cm": [("cm_pm_deg", "min", 60, "common-mode loop phase margin")],
-    "out_dc": [("v1max", "max", 1.5, "OUT bottom device VCE on the swing"),
-               ("v2max", "max", 1.5, "OUT middle device VCE on the swing"),
-               ("v3max", "max", 1.5, "OUT top device VCE on the swing")],
+    "out_dc": [("hi", "max", 1.5, "highest VCE of every OUT HBT on a settled 0-3-0 step (VCCO 4.75 to 5.25 V)"),
+               ("lo", "min", 0.52, "lowest VCE of every OUT HBT on the same step, against the quasi-saturation row")],
     "dcoc_loop": [("pm_deg", "min", 60, "offset loop phase margin, DCOC with a stand-in forward path"),
                   ("hv_vds_vgd_max_v", "max", 3.3, "DCOC sg13_hv VDS and VGD")],
     "bias_out": [("ib_err_max_pct", "max", 5, "each block's 100 uA within 5 %"),
@@ -34,41 +33,64 @@ BLOCK_CHECKS = {
 # whole-driver benches: signoff judges their rows, and its verdict lines are kept
 DRIVER_BENCHES = ["ac", "s11", "loop", "vce"]
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+(\S+)")     # echo lines and meas results
 ROW = re.compile(r"^row (\S+), (.*?): (.*)$")
 
 
-def run(bench, corner):
-    """One signoff sim in its own folder; returns (bench, corner, stdout, run logs' text)."""
-    out = os.path.join("build", "crossed", f"{bench}.{corner}")
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out],
-                          cwd=ROOT, capture_output=True, text=True)
+def collect(bench, corner, stdout):
+    """The run logs' text of one bench and corner, from its own folder."""
     logs = ""
-    for path in sorted(glob.glob(os.path.join(ROOT, out, "spec", bench, corner + "*", "run.log"))):
+    for path in sorted(glob.glob(os.path.join(ROOT, "build", "crossed", f"{bench}.{corner}", "spec", bench,
+                                              corner + "*", "run.log"))):
         with open(path, errors="replace") as f:
             logs += f.read()
+    return bench, corner, stdout, logs
+
+
+def run(bench, corner):
+    """One signoff sim in its own folder; returns (bench, corner, stdout, run logs' text). Block
+    benches simulate OUT's schematic, since they probe its devices by name."""
+    out = os.path.join("build", "crossed", f"{bench}.{corner}")
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out]
+    if bench in BLOCK_CHECKS:
+        command.append("--schematic")
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    with open(os.path.join(ROOT, out + ".log"), "w") as f:
+        f.write(done.stdout + done.stderr)
     print(f"crossed: {bench} at {corner} done (exit {done.returncode})", flush=True)
-    return bench, corner, done.stdout + done.stderr, logs
+    return collect(bench, corner, done.stdout + done.stderr)
+
+
+def reread(bench, corner):
+    """A run made before, from the output that run() kept beside its folder."""
+    path = os.path.join(ROOT, "build", "crossed", f"{bench}.{corner}.log")
+    with open(path) as f:
+        return collect(bench, corner, f.read())
 
 
 def figures(text):
+    """Every value printed under each name (a bench may print one name once a device)."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             try:
-                found[match.group(1)] = float(match.group(2))
+                found.setdefault(match.group(1), []).append(float(match.group(2)))
             except ValueError:
                 pass
     return found
 
 
-def judge_block(bench, logs):
-    """[(meaning, figure, value or None, limit text, passed)] for one block run."""
-    values = figures(logs)
+def judge_block(bench, stdout, logs):
+    """[(meaning, figure, value or None, limit text, passed)] for one block run; a run that
+    signoff reports as failed passes no check."""
+    first = stdout.strip().splitlines()[0] if stdout.strip() else ""
+    voided = not first or ": ngspice:" in first or "post of bench" in first
+    values = {} if voided else figures(logs)
     results = []
     for name, sense, limit, meaning in BLOCK_CHECKS[bench]:
         value = values.get(name)
+        value = None if value is None else (max(value) if sense == "max" else min(value))
         passed = value is not None and (value <= limit if sense == "max" else value >= limit)
         results.append((meaning, name, value, f"{'at most' if sense == 'max' else 'at least'} {limit:g}", passed))
     return results
@@ -112,7 +134,7 @@ def report(results, source):
     for (bench, corner), (stdout, logs) in sorted(results.items()):
         if bench not in BLOCK_CHECKS:
             continue
-        for meaning, name, value, limit, passed in judge_block(bench, logs):
+        for meaning, name, value, limit, passed in judge_block(bench, stdout, logs):
             shown = "not printed" if value is None else f"{value:.4g}"
             lines.append(f"| {corner} | {bench} | {meaning} | {name} | {shown} | {limit} | {'met' if passed else 'MISSED'} |")
             if not passed:
@@ -133,6 +155,7 @@ def report(results, source):
 def main():
     parser = argparse.ArgumentParser(description="HOUMZ crossed-corner runs and their record")
     parser.add_argument("--jobs", type=int, default=4, help="simulations at once, one ngspice thread each")
+    parser.add_argument("--reread", action="store_true", help="write the record from the runs kept in build/crossed")
     parser.add_argument("--output", default="doc/crossed_corners.md")
     parser.add_argument("--source", default="schematic front end and extracted OUT (build/gds/houmz_out.gds)")
     args = parser.parse_args()
@@ -140,7 +163,7 @@ def main():
     print(f"crossed: {len(work)} runs, {args.jobs} at once", flush=True)
     results = {}
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        for bench, corner, stdout, logs in pool.map(lambda item: run(*item), work):
+        for bench, corner, stdout, logs in pool.map(lambda item: (reread if args.reread else run)(*item), work):
             results[bench, corner] = (stdout, logs)
     text, failures = report(results, args.source)
     with open(os.path.join(ROOT, args.output), "w") as f:

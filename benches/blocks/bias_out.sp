@@ -2,7 +2,7 @@ HOUMZ BIAS block: output currents, pin-voltage range, VCCO gating of ib_out and 
 * Four copies of BIAS, each with its own rails and the bench's 100 uA reference (ideal, from VCC):
 *   XN  normal rails; every ib pin loaded as the blocks load it: a diode-connected npn13G2 (Nx=1)
 *       with 1.5 kohm rppd emitter degeneration to gnd (pin near 0.95 V)
-*   XO  VCCO at 0 V, VCC up (DR8): ib_out must be below 1 uA; then VCCO ramped to find its turn-on
+*   XO  VCCO at 0 V, VCC up: ib_out must be below 1 uA; then VCCO ramped to find its turn-on
 *   XV  VCC at 0 V, VCCO up: every sg13_hv VDS and VGD under 3.3 V, every gate under 3.465 V
 *   XS  every ib pin held by one swept source (0.8..2.2 V) to read the output resistance
 * Currents are read in 0 V sources in series with each pin (positive: out of BIAS into the block).

@@ -1,4 +1,4 @@
-HOUMZ DCOC block: one rail at 0 V (DR8): HBT VCE and sg13_hv VDS/VGD
+HOUMZ DCOC block: one rail at 0 V: HBT VCE and sg13_hv VDS/VGD
 * Two copies of DCOC with the stand-in output level of dcoc_loop.sp (30 mA in the kit's 50 ohm
 * rppd from VCCO, so sp/sn sit at VCCO - 1.5 V, and at 0 V with VCCO down):
 *   XA  VCC at 0 V (so no ib from BIAS), VCCO up

@@ -29,10 +29,13 @@ inn -+-> followers,   degenerated pair,  followers,    3-high stack,    outn -- 
 
 ## Results
 
-Every figure below comes from the whole driver on transistors (schematic netlists; no block is
-drawn yet) in ngspice, measured by the run named in the table's first line. Only `SIGNOFF PASS` is signed
-off; this project's sign-off ends `SIGNOFF OPEN`, and every row or part that is not met or not
-built yet stands in [signoff/pending](signoff/pending) with its reason.
+Every figure below comes from the whole driver on transistors in ngspice, measured by the run
+named in the table's first line. The output stage is drawn (layout/houmz_out.py) and simulated
+from its extracted netlist (capacitance only) in every row; the other blocks are schematic
+netlists with estimated wire loads. The last row is the drawn OUT alone (signoff/houmz_out.toml),
+whose run also holds zero DRC errors and an LVS match. Only `SIGNOFF PASS` is signed off; the
+driver's sign-off ends `SIGNOFF OPEN`, and every row or part that is not met or not built yet
+stands in [signoff/pending](signoff/pending) with its reason.
 
 <!-- results:begin -->
 Figures from `signoff run signoff/houmz.toml in .ci/run, clean clone of 9702a55, 2026-12-20, SIGNOFF OPEN`; source: the netlist named in each row.
@@ -63,7 +66,15 @@ Figures from `signoff run signoff/houmz.toml in .ci/run, clean clone of 9702a55,
 ![PAM4 eye at 2.4 Vppd, typical corner](doc/eye_tt.png)
 
 The eye: v(tp, tn) at the termination, 28 GBd PRBS7 PAM4 at 2.4 Vppd, maximum control, typical
-corner, schematic; from the pam4 run at tt of the run named in the table (python/houmz_plot.py).
+corner, front end schematic and OUT extracted; from the pam4 run at tt of the run named in the
+table (python/houmz_plot.py).
+
+![The drawn output stage](doc/houmz_out_layout.png)
+
+The output stage as drawn by layout/houmz_out.py (`make layout-png`): @AREA@. The two stacks
+sit at the top with the common-centroid bottom pair (ABBA ABBA, a shorted dummy at each end)
+between them, each side's auxiliary paths in a column beside its stack, the reference, helper
+and VCCO ladder in the bottom row, and the large cap_cmim along the bottom edge.
 
 ## Two commands
 
