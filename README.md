@@ -14,13 +14,14 @@ hand-written SPICE subcircuit of the kit's devices, simulated in ngspice.
 
 ```
  VCC 3.3 V                                                     VCCO 5.0 V
-    |                                                              |  L2 200 pH (Q 10)
- Rt 50 (rppd)        L1 200 pH (Q 10) to VCC                       |  Rbt 50 (rppd)
+    |                                                              |  L2 100 pH (Q 10)
+ Rt 50 (rppd)        L1 50 pH (Q 10) to VCC                        |  Rbt 50 (rppd)
 inp -+-> IN --------> VGA -------------> BUF --------> OUT ---------+--> outp -- 50 ohm line --+
 inn -+-> followers,   degenerated pair,  followers,    3-high stack,    outn -- 50 ohm line --+-- 100 ohm
-         0.2 V level  triode NMOS on vgc, collector    aux paths to the
-         shift        peaking cap, CM    drop          upper bases (C_D),
-            ^         sinks on cm                      taps t2/t3, split tails
+         tracking     two triode NMOS    collector     aux paths to the
+         level shift  on vgc dividers,   drop          upper bases (C_D),
+            ^         switched peaking                 taps t2/t3, split tails
+            |         cap, CM sinks on cm
             |              ^ cm                             | ecm (bottom-emitter common mode)
             |              +------- CM: slow loop, 0.70 V <-+
             +---------- DCOC: pre-filter, follower, low-pass, MOS pair, current out <-- outp/outn
@@ -38,29 +39,33 @@ driver's sign-off ends `SIGNOFF OPEN`, and every row or part that is not met or 
 stands in [signoff/pending](signoff/pending) with its reason.
 
 <!-- results:begin -->
-Figures from `signoff run signoff/houmz.toml in .ci/run, clean clone of 9702a55, 2026-12-20, SIGNOFF OPEN`; source: the netlist named in each row.
+Figures from `signoff run signoff/houmz.toml and signoff/houmz_out.toml in .ci/run, clean clone of f04a4f0, 2026-12-20: SIGNOFF OPEN and SIGNOFF PASS`; source: the netlist named in each row.
 
 | row | figure | limit | worst value | where | met | source |
 |---|---|---|---|---|---|---|
-| gain_1g | ac.gain_1g_db | at least 18 dB | 20.46 dB | ss_hot | yes | schematic |
-| bw_3db | ac.bw_3db_ghz | at least 16 GHz | 25.31 GHz | ss_hot | yes | schematic |
-| swing_p1db | p1db.swing_p1db_vppd | at least 2.4 Vppd | 2.818 Vppd | ff_hot | yes | schematic |
-| vce_peak | vce.vce_peak_v | at most 1.5 V | 1.491 V | ff_hot vcco=5.25 | yes | schematic |
-| rlm | pam4.rlm | at least 0.92 | 0.9192  | ss_hot | no | schematic |
-| s11 | s11.s11_max_db | at most -10 dB | -16.69 dB | ss_hot | yes | schematic |
-| loop_pm | loop.pm_deg | at least 60 deg | 87.77 deg | ss_cold | yes | schematic |
-| power | power.total_mw | at most 900 mW | 592.3 mW | tt | yes | schematic |
-| main_tt | pam4.eye_ratio | at least 0.5 | 0.8486  | tt | yes | schematic |
-| main_all | pam4.eye_ratio | at least 0.5 | 0.8235  | ss_hot | yes | schematic |
-| main_mc | pam4.eye_ratio | at least 0.5 | 0.8328  | tt sample 5 | yes | schematic |
+| gain_1g | ac.gain_1g_db | at least 18 dB | 20.44 dB | ss_hot | yes | schematic, OUT extracted |
+| bw_3db | ac.bw_3db_ghz | at least 16 GHz | 20.41 GHz | ss_hot | yes | schematic, OUT extracted |
+| swing_p1db | p1db.swing_p1db_vppd | at least 2.4 Vppd | 2.948 Vppd | ff_hot | yes | schematic, OUT extracted |
+| vce_peak | vce.vce_peak_v | at most 1.5 V | 1.409 V | ff_hot vcco=5.25 | yes | schematic, OUT extracted |
+| rlm | pam4.rlm | at least 0.92 | 0.9235  | ff_hot | yes | schematic, OUT extracted |
+| s11 | s11.s11_max_db | at most -10 dB | -16.4 dB | ss_hot | yes | schematic, OUT extracted |
+| loop_pm | loop.pm_deg | at least 60 deg | 84.24 deg | ss_cold | yes | schematic, OUT extracted |
+| cm_pm | loop.cm_pm_deg | at least 60 deg | 89.5 deg | ff_hot | yes | schematic, OUT extracted |
+| power | power.total_mw | at most 900 mW | 707.3 mW | tt | yes | schematic, OUT extracted |
+| main_tt | pam4.eye_ratio | at least 0.5 | 0.9146  | tt | yes | schematic, OUT extracted |
+| main_all | pam4.eye_ratio | at least 0.5 | 0.8708  | ss_hot | yes | schematic, OUT extracted |
+| main_mc | pam4.eye_ratio | at least 0.5 | 0.8997  | tt sample 5 | yes | schematic, OUT extracted |
 | model_gain | model.gain_err_db | at most 0.7 dB | not measured | | no | |
-| offset (stretch) | offset.vos_out_mv | at most 15 mV | 19.66 mV | tt sample 20 | no | schematic |
+| offset (stretch) | offset.vos_out_mv | at most 15 mV | 11.13 mV | tt sample 20 | yes | schematic, OUT extracted |
 | rlm_prbs15 (stretch) | model.rlm_prbs15 | at least 0.95 | not measured | | no | |
-| vce_other | vce.vce_other_v | at most 1.6 V | 1.614 V | ss_cold vcco=5.25 | no | schematic |
-| hv_vds | vce.hv_vds_max_v | at most 3.3 V | 2.391 V | ff_hot vcco=5.25 | yes | schematic |
-| cm_pm | loop.cm_pm_deg | at least 60 deg | 89.46 deg | ff_hot | yes | schematic |
-| main_lo | pam4_lo.eye_ratio | at least 0.5 | 0.7749  | ss_hot | yes | schematic |
-| rlm_lo | pam4_lo.rlm | at least 0.92 | 0.9638  | ss_hot | yes | schematic |
+| vce_other | vce.vce_other_v | at most 1.6 V | 1.554 V | ff_hot vcco=5.25 | yes | schematic, OUT extracted |
+| hv_vds | vce.hv_vds_max_v | at most 3.3 V | 2.392 V | ff_hot vcco=5.25 | yes | schematic, OUT extracted |
+| main_lo | pam4_lo.eye_ratio | at least 0.5 | 0.8859  | ss_hot | yes | schematic, OUT extracted |
+| rlm_lo | pam4_lo.rlm | at least 0.92 | not measured | | no | |
+| vce_min_out | vce.vce_min_out_v | at least 0.52 V | 0.4073 V | ss_hot vcco=4.75 | no | schematic, OUT extracted |
+| overshoot | pam4.overshoot_pct | at most 15 % | 11.59 % | ff_cold | yes | schematic, OUT extracted |
+| overshoot_lo | pam4_lo.overshoot_pct | at most 15 % | 24.09 % | ff_cold | no | schematic, OUT extracted |
+| out_gain_1g | out_gain.gain_1g_db | at least 11.5 dB | 12.02 dB | ss_hot | yes | OUT extracted |
 <!-- results:end -->
 
 ![PAM4 eye at 2.4 Vppd, typical corner](doc/eye_tt.png)
@@ -71,10 +76,11 @@ table (python/houmz_plot.py).
 
 ![The drawn output stage](doc/houmz_out_layout.png)
 
-The output stage as drawn by layout/houmz_out.py (`make layout-png`): @AREA@. The two stacks
-sit at the top with the common-centroid bottom pair (ABBA ABBA, a shorted dummy at each end)
-between them, each side's auxiliary paths in a column beside its stack, the reference, helper
-and VCCO ladder in the bottom row, and the large cap_cmim along the bottom edge.
+The output stage as drawn by layout/houmz_out.py (`make layout-png`): 298.8 x 206.1 um, 61,577
+um2 (houmz_out.area_um2 of the run named in the table). The two stacks sit at the top with the
+common-centroid bottom pair (ABBA ABBA, a shorted dummy at each end) between them, each side's
+auxiliary paths in a column beside its stack, the reference, helper and VCCO ladder in the
+bottom row, and the large cap_cmim along the bottom edge.
 
 ## Two commands
 
@@ -87,21 +93,23 @@ signoff before it runs `make test`; it prints signoff/pending before and after.
 ## CI cost
 
 <!-- citime:begin -->
-The whole of .ci/run took 689 s on 8 cores (run of 9702a55 on a clean clone, 2026-12-20).
-Each bench's runs and summed minutes in that run (one ngspice thread a run, python/bench_times.py):
+The whole of .ci/run took 1214 s on 8 cores (run of f04a4f0 on a clean clone, 2026-12-20), of
+which signoff/houmz_out.toml (DRC, LVS, extraction, its row and its fault) took about a minute.
+Each bench's runs and summed minutes in the driver's run (one ngspice thread a run,
+python/bench_times.py):
 
 ```
 bench      runs  minutes  longest run
-ac            5      0.2  ff_hot 3 s
-loop          5      0.6  ff_hot 11 s
-offset       30      0.6  tt_sample_25 2 s
-p1db          5     24.9  ss_hot 360 s
-pam4         10     30.9  ss_hot 243 s
-pam4_lo       5     13.8  ff_hot 207 s
-power         1      0.6  tt 37 s
-s11           5      0.2  ff_hot 3 s
-vce           5      2.9  ss_hot_vcco_5.25 40 s
-all          71     74.8
+ac            5      0.4  ss_hot 5 s
+loop          5      1.0  ss_hot 15 s
+offset       30      1.0  tt_sample_13 3 s
+p1db          5     33.9  ff_hot 425 s
+pam4         10     41.7  ff_hot 350 s
+pam4_lo       5     18.1  ff_hot 343 s
+power         1      1.0  tt 60 s
+s11           5      0.3  ff_hot 5 s
+vce          10     18.9  ff_hot_vcco_5.25 176 s
+all          76    116.4
 ```
 <!-- citime:end -->
 
