@@ -77,17 +77,17 @@ def control_block(tag, vgc, out, other, hv, names):
     """ngspice lines for one gain control: amplitude from the 100 MHz gain, corrected on the
     calibration block's settled levels (a short run, then up to two full runs), probes written
     only when the final run's settled V3 - V0 lies in [LOW, HIGH]."""
-    def full_run(k):
+    def run(label, stop):
         return f"""let ah = $amp_{tag}/2
 set amph = "$&ah"
 alter esp gain = $amph
 alter esn gain = -$amph
-tran 1p 3.3n
+tran 1p {stop}
 let vd = v(tp)-v(tn)
 meas tran cal_v3 avg vd from=500p to=678.6p
 meas tran cal_v0 avg vd from=928.6p to=1107.1p
 let swing = cal_v3-cal_v0
-echo "vce {tag}: run {k}, settled swing $&swing V"
+echo "vce {tag}: {label}, settled swing $&swing V"
 let a = $amp_{tag}*{TARGET}/swing
 set amp_{tag} = "$&a"
 """
@@ -100,20 +100,8 @@ ac lin 1 1e8 1e8
 let g = mag(v(tp)-v(tn))/0.5
 let a = {TARGET}/g
 set amp_{tag} = "$&a"
-let ah = a/2
-set amph = "$&ah"
-alter esp gain = $amph
-alter esn gain = -$amph
-tran 1p 1.15n
-let vd = v(tp)-v(tn)
-meas tran cal_v3 avg vd from=500p to=678.6p
-meas tran cal_v0 avg vd from=928.6p to=1107.1p
-let swing = cal_v3-cal_v0
-echo "vce {tag}: calibration run, settled swing $&swing V"
-let a = $amp_{tag}*{TARGET}/swing
-set amp_{tag} = "$&a"
-{full_run(1)}if swing < {LOW} or swing > {HIGH}
-{full_run(2)}end
+{run("calibration run", "1.15n")}{run("run 1", "3.3n")}if swing < {LOW} or swing > {HIGH}
+{run("run 2", "3.3n")}end
 if swing >= {LOW} and swing <= {HIGH}
 {probes}
 wrdata vce_out_{tag}.txt vd {names(out)}
