@@ -21,8 +21,9 @@ XRL2 ln on gnd rppd w=14u l=3.825u
 XRD e1 e2 gnd rppd w=4u l=1.9u
 
 * triode degeneration
-* Two sg13_hv NMOS with staggered gate ranges make the gain nearly linear in dB: MA turns on at
-* vgc = 0 and MB at mid-range. Both gates reach VCC at vgc = VCC.
+* Two sg13_hv NMOS with staggered gate ranges make the gain nearly linear in dB: MA turns on in
+* the first eighth of the control and MB near mid-range. Both gates reach VCC at vgc = VCC, where
+* 50 um and 40 um together set the highest gain (22.3 dB for the driver, fe_law at tt, OUT schematic).
 XMA e1 ga e2 gnd sg13_hv_nmos w=50u l=0.45u ng=5
 XMB e1 gb e2 gnd sg13_hv_nmos w=40u l=0.45u ng=4
 
@@ -41,10 +42,12 @@ XRX2 e2 x2 gnd rhigh w=0.5u l=20u
 * corner, since a subthreshold MA expands large swings (rlm_lo 0.903 at ss_hot with 0.30)
 XRA1 vcc ga gnd rhigh w=0.5u l=13.2u
 XRA2 ga vgc gnd rhigh w=0.5u l=23.5u
+* 0.6 pF holds the gate still against the emitters' swing through the MOS's gate capacitance
 XCA ga gnd cap_cmim w=20u l=20u
 * gb = VCC - 0.62 (VCC - vgc): MB reaches its threshold near vgc = VCC / 2
 XRB1 vcc gb gnd rhigh w=0.5u l=22.8u
 XRB2 gb vgc gnd rhigh w=0.5u l=13.9u
+* 0.6 pF, as for ga
 XCB gb gnd cap_cmim w=20u l=20u
 
 * split tails
