@@ -39,7 +39,7 @@ driver's sign-off ends `SIGNOFF OPEN`, and every row or part that is not met or 
 stands in [signoff/pending](signoff/pending) with its reason.
 
 <!-- results:begin -->
-Figures from `signoff run signoff/houmz.toml and signoff/houmz_out.toml in .ci/run, clean clone of f04a4f0, 2026-12-20: SIGNOFF OPEN and SIGNOFF PASS`; source: the netlist named in each row.
+Figures from `signoff run signoff/houmz.toml and signoff/houmz_out.toml in .ci/run, clean clone of 5d4b1fb, 2026-12-20: SIGNOFF OPEN and SIGNOFF PASS`; source: the netlist named in each row.
 
 | row | figure | limit | worst value | where | met | source |
 |---|---|---|---|---|---|---|
@@ -93,23 +93,23 @@ signoff before it runs `make test`; it prints signoff/pending before and after.
 ## CI cost
 
 <!-- citime:begin -->
-The whole of .ci/run took 1214 s on 8 cores (run of f04a4f0 on a clean clone, 2026-12-20), of
+The whole of .ci/run took 1234 s on 8 cores (run of 5d4b1fb on a clean clone, 2026-12-20), of
 which signoff/houmz_out.toml (DRC, LVS, extraction, its row and its fault) took about a minute.
 Each bench's runs and summed minutes in the driver's run (one ngspice thread a run,
 python/bench_times.py):
 
 ```
 bench      runs  minutes  longest run
-ac            5      0.4  ss_hot 5 s
-loop          5      1.0  ss_hot 15 s
-offset       30      1.0  tt_sample_13 3 s
-p1db          5     33.9  ff_hot 425 s
-pam4         10     41.7  ff_hot 350 s
-pam4_lo       5     18.1  ff_hot 343 s
-power         1      1.0  tt 60 s
-s11           5      0.3  ff_hot 5 s
-vce          10     18.9  ff_hot_vcco_5.25 176 s
-all          76    116.4
+ac            5      0.4  ss_hot 6 s
+loop          5      1.3  ff_hot 21 s
+offset       30      1.0  tt_sample_14 3 s
+p1db          5     34.8  ff_hot 440 s
+pam4         10     41.2  ff_hot 346 s
+pam4_lo       5     18.7  ff_hot 352 s
+power         1      1.0  tt 58 s
+s11           5      0.4  ff_hot 5 s
+vce          10     19.4  ff_hot_vcco_5.25 180 s
+all          76    118.0
 ```
 <!-- citime:end -->
 
