@@ -16,9 +16,13 @@ XQ2 vcc inn en gnd npn13G2 Nx=3
 * op/on sit at the emitters less a shift that grows with VCC and temperature (below)
 XRL1 ep op gnd rppd w=5u l=2.6u
 XRL2 en on gnd rppd w=5u l=2.6u
-* 2 pF bypass, corner at 530 MHz
-XCL1 ep op cap_cmim w=36u l=36u
-XCL2 en on cap_cmim w=36u l=36u
+* 20 pF bypass, corner at 53 MHz. op's load (DCOC's 2 kohm outputs into their drains, the
+* sinks, the VGA's bases) makes op/ep step by 5 % between the corner and 1 GHz. At 530 MHz
+* (2 pF) that step sat inside the PAM4 spectrum and moved the inner levels with the pattern:
+* rlm 0.920 at ff_hot. A decade lower it reads 0.928. Bottom plate (Metal5) on the emitter,
+* the low-impedance side
+XCL1 op ep cap_cmim w=114u l=114u
+XCL2 on en cap_cmim w=114u l=114u
 
 * tracking sinks
 * The VGA pair rests at ecm + 4 VBE - VCC + shift: 1.2 V at ss_cold, 0.5 V at ff_hot with no
@@ -55,7 +59,9 @@ XRS0 s0 gnd gnd rppd w=1u l=11.3u
 XRG ib nb gnd rhigh w=0.5u l=3.5u
 XCG nb gnd cap_cmim w=25u l=25u
 
-* estimated wire loads
+* estimated wire loads, and the bypass's bottom plate over the substrate (13000 um2)
 C1 op gnd 5f
 C2 on gnd 5f
+C3 ep gnd 100f
+C4 en gnd 100f
 .ends houmz_in
