@@ -198,9 +198,11 @@ sign-off run named in the README's results table.
      - high
      - The 2.0 Vppd swing makes at least two runs and stops within 0.2 %, and the post carries
        rlm and rlm_fit along the line through the last two runs to exactly 2.0 Vppd (houmz_meas
-       --previous, with a known-answer test). The design has no margin left at ff_hot, where the outer levels compress with VCCO at 4.75 V; no design change for it yet.
+       --previous, with a known-answer test). IN's level-shift bypass went from 2 to 20 pF a
+       side, which moves the step of op's load out of the PAM4 spectrum; the inner levels no
+       longer follow the pattern's recent symbols (doc/notes/rlm-ff-hot.md, three attempts).
      - pam4 at ff_hot; tests/test_houmz_meas.py (test_figures_carried_to_the_target).
-     - Open: rlm 0.91995 at ff_hot at exactly 2.0 Vppd (0.92171 at 1.985 Vppd and 0.92026 at 1.997 Vppd; pam4, signoff sim, front end schematic, OUT extracted), listed in pending.
+     - Closed: rlm 0.9303 at ff_hot at exactly 2.0 Vppd on 70ff1f5 (pam4, signoff sim, front end schematic, OUT extracted), from 0.91995 in the sign-off run of 2be6025.
    * - D2
      - The vce bench probed only VDS and VGD of the sg13_hv devices, although the plan has it
        report the card's safe-area values and the gate against the VCC rail. DCOC's XMN1 gate
