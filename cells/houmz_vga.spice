@@ -74,9 +74,10 @@ XRC3 e1 c3 gnd rppd w=10u l=0.85u
 XRC4 e2 c4 gnd rppd w=10u l=0.85u
 
 * collector sinks
-* npn cascode, Nx=5 for up to 9 mA: keeps the sink's VCE at the pair's and hides the NMOS drain
-XQ5 op ncas k1 gnd npn13G2 Nx=5
-XQ6 on ncas k2 gnd npn13G2 Nx=5
+* npn cascode: keeps the sink's VCE at the pair's and hides the NMOS drain. Nx=10, because
+* 12.2 mW (9.2 mA at 1.3 V, ff_hot, outer level) heated Nx=5 (2.67 K/mW) to 127.5 C
+XQ5 op ncas k1 gnd npn13G2 Nx=10
+XQ6 on ncas k2 gnd npn13G2 Nx=10
 * sg13_hv NMOS on cm, 200 um: the sinks' current from ss_cold to ff_hot stays within CM's output range
 XM5 k1 cm r5 gnd sg13_hv_nmos w=200u l=0.45u ng=20
 XM6 k2 cm r6 gnd sg13_hv_nmos w=200u l=0.45u ng=20
