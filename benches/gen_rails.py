@@ -91,7 +91,6 @@ def sources(vcc_points, vcco_points, stop):
 
 def reductions(tag, found):
     """ngspice lines that print each device's largest stress over the run just made."""
-    v = gen_vce.v
     lines = [
         "let supply = -i(vcc)",
         f'let x = vecmax(supply)\necho "ramp {tag} rail vcc_peak_a $&x"',
@@ -105,16 +104,27 @@ def reductions(tag, found):
     ]
     for net in saved(found)[0]:
         lines.append(f'let y = v({net})\nlet x = y[length(y)-1]\necho "ramp {tag} end {net} $&x"')
+    lines += stress_lines(f"ramp {tag}", found)
+    return "\n".join(lines)
+
+
+def stress_lines(prefix, found, currents=True):
+    """ngspice lines that echo '<prefix> <quantity> <device> <value>', each device's largest
+    stress over the run just made. Without currents, no VBIC device is probed, which an
+    extracted cell's renamed instances need."""
+    v = gen_vce.v
+    lines = []
     for _, path, model, t in found:
         if model == HBT:
-            lines.append(f'let x = vecmax(abs({v(t["c"])}-{v(t["e"])}))\necho "ramp {tag} vce {path} $&x"')
-            lines.append(f'let x = vecmax({v(t["e"])}-{v(t["b"])})\necho "ramp {tag} vbe_reverse {path} $&x"')
-            lines.append(f'let x = vecmax(abs({vbic(path)}[ic]))\necho "ramp {tag} ic {path} $&x"')
+            lines.append(f'let x = vecmax(abs({v(t["c"])}-{v(t["e"])}))\necho "{prefix} vce {path} $&x"')
+            lines.append(f'let x = vecmax({v(t["e"])}-{v(t["b"])})\necho "{prefix} vbe_reverse {path} $&x"')
+            if currents:
+                lines.append(f'let x = vecmax(abs({vbic(path)}[ic]))\necho "{prefix} ic {path} $&x"')
         else:
-            lines.append(f'let x = vecmax(abs({v(t["g"])}-{v(t["s"])}))\necho "ramp {tag} vgs {path} $&x"')
-            lines.append(f'let x = vecmax(abs({v(t["d"])}-{v(t["s"])}))\necho "ramp {tag} vds {path} $&x"')
-            lines.append(f'let x = vecmax(abs({v(t["g"])}-{v(t["d"])}))\necho "ramp {tag} vgd {path} $&x"')
-    return "\n".join(lines)
+            lines.append(f'let x = vecmax(abs({v(t["g"])}-{v(t["s"])}))\necho "{prefix} vgs {path} $&x"')
+            lines.append(f'let x = vecmax(abs({v(t["d"])}-{v(t["s"])}))\necho "{prefix} vds {path} $&x"')
+            lines.append(f'let x = vecmax(abs({v(t["g"])}-{v(t["d"])}))\necho "{prefix} vgd {path} $&x"')
+    return lines
 
 
 def saved(found):

@@ -21,11 +21,17 @@ def commit():
     return head + (" with uncommitted changes in cells/ or benches/" if dirty else "")
 
 
-def run(bench, corner, label):
+def command(bench, corner, config=CONFIG, at=None):
+    """The signoff sim command line of one run, as a list."""
+    words = ["signoff", "sim", config, bench, "--corner", corner]
+    return words + (["--at", at] if at else [])
+
+
+def run(bench, corner, label, config=CONFIG, at=None):
     """One signoff sim of a rails deck at one corner, in its own folder, with its log and commit."""
     out = folder(bench, corner)
     print(f"{label}: {bench} at {corner} started", flush=True)
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out],
+    done = subprocess.run(command(bench, corner, config, at) + ["--out", out],
                           cwd=ROOT, capture_output=True, text=True)
     with open(os.path.join(ROOT, out + ".log"), "w") as f:
         f.write(done.stdout + done.stderr)
