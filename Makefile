@@ -8,6 +8,7 @@
 #   make datasheet RUN_NAME="..."  doc/datasheet.md and its plots from the last whole signoff run
 #   make rail-ramp      VCC and VCCO ramped alone and in both orders, into doc/rail_ramp.md
 #   make junction-temp  every HBT's self-heating at 95 C, into doc/junction_temperature.md
+#   make overdrive      3 Vppd at maximum control and VCCO 5.25 V, every device's stress, into doc/overdrive.md
 # signoff (the project's sign-off command) and ngspice must be on PATH; .ci/run installs the rest.
 
 PYTHON ?= python3
@@ -18,7 +19,7 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all pam4 test pytest generated model-test signoff stimulus clean layout layout-png crossed datasheet rail-ramp junction-temp
+.PHONY: all pam4 test pytest generated model-test signoff stimulus clean layout layout-png crossed datasheet rail-ramp junction-temp overdrive
 
 all: pam4
 
@@ -87,6 +88,13 @@ rail-ramp: $(RAIL_DECKS)
 
 junction-temp: $(RAIL_DECKS)
 	$(PYTHON) python/junction_report.py
+
+# outside CI; CORNERS=tt,ff_hot runs some corners
+benches/overdrive.sp: benches/gen_overdrive.py benches/gen_rails.py benches/gen_vce.py $(wildcard cells/*.spice)
+	$(PYTHON) benches/gen_overdrive.py
+
+overdrive: layout benches/overdrive.sp
+	$(PYTHON) python/overdrive_report.py $(if $(CORNERS),--corners $(CORNERS))
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,266 @@
+#!/usr/bin/env python3
+"""HOUMZ overdrive runs and their record"""
+import argparse
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+import gen_overdrive  # noqa: E402
+import gen_rails  # noqa: E402
+import rail_ramp_report  # noqa: E402
+import rails_runs  # noqa: E402
+
+CONFIG = "benches/overdrive.toml"
+BENCH = "overdrive"
+AT = "vcco=5.25"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+LIMITS = rail_ramp_report.LIMITS
+HV_RATING = rail_ramp_report.HV_RATING
+OUT_BOUND = 1.5
+QUANTITIES = {"hbt": ("vce", "vbe_reverse"), "hv": ("vgs", "vds", "vgd")}
+NAMES = {"vce": "VCE", "vbe_reverse": "reverse VBE", "vgs": "VGS", "vds": "VDS", "vgd": "VGD"}
+DRIVE = ("gain_100m", "emf_vppd")
+SWING = ("settled_vppd", "peak_vppd", "start_v")
+LINE = re.compile(r"^overdrive (\S+) (\S+) (\S+)\s*$")
+ABORTED = rail_ramp_report.ABORTED
+
+
+class RunError(Exception):
+    pass
+
+
+def folder(corner):
+    return rails_runs.folder(BENCH, corner)
+
+
+def run_dir(corner):
+    """signoff names a run with --at after its corner and the setting (tt_vcco_5.25)."""
+    return os.path.join(ROOT, folder(corner), "spec", BENCH, f"{corner}_{AT.replace('=', '_')}")
+
+
+def read_log(path, devices):
+    """{group: {name: value}} from one run's log. A missing log, an aborted run, a run without its
+    end marker, an unreadable value or a device without its values raises RunError."""
+    if not os.path.exists(path):
+        raise RunError(f"no run log ({os.path.relpath(path, ROOT)})")
+    found, done = {}, False
+    with open(path, errors="replace") as f:
+        for line in f:
+            line = line.strip()
+            if any(text in line for text in ABORTED):
+                raise RunError(f"the run stopped in ngspice: {line}")
+            if line == "overdrive done":
+                done = True
+                continue
+            match = LINE.match(line)
+            if not match:
+                continue
+            group, name, value = match.groups()
+            try:
+                found.setdefault(group, {})[name] = float(value)
+            except ValueError:
+                raise RunError(f"unreadable value: {line}")
+    if not done:
+        raise RunError("the run did not reach its end")
+    for group, names in (("drive", DRIVE), ("swing", SWING)):
+        missing = [n for n in names if n not in found.get(group, {})]
+        if missing:
+            raise RunError(f"no {group} value {', '.join(missing)}")
+    for _, path_name, model, _ in devices:
+        kind = "hbt" if model == gen_rails.HBT else "hv"
+        missing = [q for q in QUANTITIES[kind] if path_name not in found.get(q, {})]
+        if missing:
+            raise RunError(f"{path_name} has no {', '.join(missing)}")
+    return found
+
+
+def netlists(corner):
+    """Which cells the run simulated extracted, from the cell file signoff wrote for it."""
+    path = os.path.join(run_dir(corner), "cells.spice")
+    if not os.path.exists(path):
+        return "netlist not recorded"
+    extracted = []
+    with open(path) as f:
+        for line in f:
+            match = re.match(r"^\* (houmz_\w+), extracted", line)
+            if match:
+                extracted.append(match.group(1))
+    if not extracted:
+        return "every block schematic"
+    names = ", ".join(name.replace("houmz_", "").upper() for name in extracted)
+    return f"front end schematic, {names} extracted"
+
+
+def worst(results, quantity, device):
+    """(value, corner) of one device's largest value over the corners, or None."""
+    present = [(table[quantity][device], corner) for corner, table in results.items()
+               if device in table.get(quantity, {})]
+    return max(present) if present else None
+
+
+def failures(results, devices):
+    """Every device and quantity over its rating (HBTs: the card's value; sg13_hv: 3.3 V)."""
+    found = []
+    for block, path, model, _ in devices:
+        kind = "hbt" if model == gen_rails.HBT else "hv"
+        for quantity in QUANTITIES[kind]:
+            rating = HV_RATING if kind == "hv" else LIMITS[quantity][0]
+            for corner, table in results.items():
+                value = table[quantity][path]
+                if value > rating:
+                    found.append((path, block, quantity, value, corner, rating))
+    return found
+
+
+def fmt(value, limit, digits=3):
+    if value is None:
+        return "not run"
+    text = f"{value:.{digits}f}"
+    return f"**{text}**" if limit is not None and value > limit else text
+
+
+def report(results, errors, devices):
+    corners = [c for c in CORNERS if c in results]
+    blocks = {p: b.replace("houmz_", "") for b, p, _, _ in devices}
+    runs = [f"`{' '.join(rails_runs.command(BENCH, c, CONFIG, AT))}` on commit "
+            f"{rails_runs.made(BENCH, c)} ({netlists(c)})" for c in corners]
+    lines = [
+        "# Overdrive to 3 Vppd",
+        "",
+        "Generated by python/overdrive_report.py (`make overdrive`) from its own runs; do not edit.",
+        "Runs: " + "; ".join(runs) + ".",
+        "",
+        "The whole driver runs at maximum gain control (vgc = VCC) with VCCO at 5.25 V and VCC at the",
+        f"corner's value. The input EMF is the one that gives {gen_overdrive.TARGET:.1f} Vppd at the driver's 100 MHz",
+        "small-signal gain, measured by an .ac run in the same deck, and it is not corrected for",
+        "compression, so the outputs reach less than that. The stimulus is the vce bench's 28 GBd",
+        "PAM4 burst of 0-3-0 steps (tests/cases/steps_pam4_pwl.inc). The deck is benches/overdrive.sp,",
+        "written by benches/gen_overdrive.py from the cells with the device walk of benches/gen_vce.py,",
+        "and benches/overdrive.toml simulates the drawn OUT from its extracted netlist (capacitance",
+        "only). Each figure below is the largest value over the whole transient, the operating point",
+        "included. Reverse VBE is VE - VB, so a negative value means that the junction stays forward",
+        "biased throughout.",
+        "",
+        "## Drive and swing",
+        "",
+        "The gain is S21dd at 100 MHz (the differential output over half the differential EMF). The",
+        "settled swing is V3 - V0 at the end of the burst's first long 3 and 0, and the peak-to-peak",
+        "swing includes the overshoot.",
+        "",
+        "| corner | VCC (V) | VCCO (V) | gain at 100 MHz | EMF (Vppd) | settled swing (Vppd) | peak-to-peak (Vppd) | output at t = 0 (mV) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for c in corners:
+        rail, drive, swing = results[c].get("rail", {}), results[c]["drive"], results[c]["swing"]
+        lines.append(f"| {c} | {fmt(rail.get('vcc'), None)} | {fmt(rail.get('vcco'), None)} | "
+                     f"{drive['gain_100m']:.2f} | {drive['emf_vppd']:.3f} | {swing['settled_vppd']:.3f} | "
+                     f"{swing['peak_vppd']:.3f} | {1000 * swing['start_v']:.1f} |")
+    lines += [
+        "",
+        "## Limits",
+        "",
+        "| quantity | card value | source |",
+        "|---|---|---|",
+        *[f"| {NAMES[q]} | {limit:g} V | {source} |" for q, (limit, source) in LIMITS.items()],
+        "",
+        f"Every sg13_hv device is rated at {HV_RATING:g} V in this project, above the card's 3.0 V.",
+        "Values over the card's value are in bold. A failure below is an HBT over the card's value or",
+        f"an sg13_hv device over {HV_RATING:g} V.",
+        "",
+        "## Worst figures",
+        "",
+        "| quantity | device | value (V) | corner | card value | rating |",
+        "|---|---|---|---|---|---|",
+    ]
+    for kind, prefix in (("hbt", "HBT"), ("hv", "sg13_hv")):
+        for quantity in QUANTITIES[kind]:
+            best = None
+            for _, path, model, _ in devices:
+                if (model == gen_rails.HBT) != (kind == "hbt"):
+                    continue
+                found = worst(results, quantity, path)
+                if found and (best is None or found[0] > best[0]):
+                    best = (found[0], path, found[1])
+            limit = LIMITS[quantity][0]
+            rating = HV_RATING if kind == "hv" else limit
+            if best:
+                lines.append(f"| {prefix} {NAMES[quantity]} | {best[1]} | {fmt(best[0], limit)} | {best[2]} | "
+                             f"{limit:g} V | {rating:g} V |")
+    for kind, title in (("hbt", "HBTs"), ("hv", "sg13_hv MOS")):
+        quantities = QUANTITIES[kind]
+        header = ["device", "block"] + [f"{NAMES[q]} {c}" for q in quantities for c in corners]
+        lines += ["", f"## {title}", "", "Largest value in V at each corner.", "",
+                  "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+        for _, path, model, _ in devices:
+            if (model == gen_rails.HBT) != (kind == "hbt"):
+                continue
+            row = [path, blocks[path]]
+            for q in quantities:
+                row += [fmt(results[c][q][path], LIMITS[q][0]) for c in corners]
+            lines.append("| " + " | ".join(row) + " |")
+    out_hbts = [p for b, p, m, _ in devices if m == gen_rails.HBT and b == gen_rails.gen_vce.OUTPUT_STAGE]
+    over_bound = sorted({p for p in out_hbts for c in corners if results[c]["vce"][p] > OUT_BOUND})
+    lines += [
+        "",
+        "## Output stage against its 1.5 V bound",
+        "",
+        f"The output stage keeps every HBT at {OUT_BOUND:g} V or less at full swing (2.4 Vppd). At 3 Vppd",
+    ]
+    if over_bound:
+        lines.append(f"{len(over_bound)} of its {len(out_hbts)} HBTs pass that bound: " + ", ".join(
+            f"{p} ({max(results[c]['vce'][p] for c in corners):.3f} V)" for p in over_bound) + ".")
+    else:
+        lines.append(f"all {len(out_hbts)} of its HBTs stay within it.")
+    failed = failures(results, devices)
+    lines += ["", "## Failures", ""]
+    lines += [f"- {path} ({blocks[path]}): {NAMES[q]} {value:.3f} V at {corner}, over {rating:g} V"
+              for path, _, q, value, corner, rating in sorted(failed, key=lambda f: (-f[3], f[0]))]
+    lines += [f"- {error}" for error in errors]
+    if not failed and not errors:
+        lines.append(f"None: every HBT stays within the card's values and every sg13_hv device within {HV_RATING:g} V.")
+    return "\n".join(lines) + "\n", failed
+
+
+def main():
+    parser = argparse.ArgumentParser(description="HOUMZ overdrive runs and their record")
+    parser.add_argument("--reread", action="store_true", help="write the record from the runs kept in build/rails")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--output", default="doc/overdrive.md")
+    args = parser.parse_args()
+    corners = [c for c in args.corners.split(",") if c]
+    unknown = [c for c in corners if c not in CORNERS]
+    if unknown:
+        print(f"overdrive: unknown corner {', '.join(unknown)}", file=sys.stderr)
+        return 2
+
+    # one ngspice run at a time
+    if not args.reread:
+        for corner in corners:
+            rails_runs.run(BENCH, corner, "overdrive", CONFIG, AT)
+
+    devices = gen_rails.devices()
+    results, errors = {}, []
+    for corner in corners:
+        try:
+            results[corner] = read_log(os.path.join(run_dir(corner), "run.log"), devices)
+            print(f"overdrive: read {corner}", flush=True)
+        except RunError as error:
+            errors.append(f"{corner}: {error}")
+            print(f"overdrive: {corner}: {error}", file=sys.stderr)
+    if not results:
+        print("overdrive: no run to report", file=sys.stderr)
+        return 1
+    text, failed = report(results, errors, devices)
+    with open(os.path.join(ROOT, args.output), "w") as f:
+        f.write(text)
+    print(f"overdrive: wrote {args.output}, {len(failed)} values over their rating, {len(errors)} runs missing")
+    for path, block, q, value, corner, rating in failed:
+        print(f"overdrive: {path} {NAMES[q]} {value:.3f} V at {corner}, over {rating:g} V")
+    return 1 if failed or errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
