@@ -150,14 +150,14 @@ def report(results, errors, devices):
         "settled swing is V3 - V0 at the end of the burst's first long 3 and 0, and the peak-to-peak",
         "swing includes the overshoot.",
         "",
-        "| corner | VCC (V) | VCCO (V) | gain at 100 MHz | EMF (Vppd) | settled swing (Vppd) | peak-to-peak (Vppd) | output at t = 0 (mV) |",
+        "| corner | VCC (V) | VCCO (V) | gain at 100 MHz (V/V) | EMF (Vppd) | settled swing (Vppd) | peak-to-peak (Vppd) | output at t = 0 (mV) |",
         "|---|---|---|---|---|---|---|---|",
     ]
     for c in corners:
         rail, drive, swing = results[c].get("rail", {}), results[c]["drive"], results[c]["swing"]
         lines.append(f"| {c} | {fmt(rail.get('vcc'), None)} | {fmt(rail.get('vcco'), None)} | "
                      f"{drive['gain_100m']:.2f} | {drive['emf_vppd']:.3f} | {swing['settled_vppd']:.3f} | "
-                     f"{swing['peak_vppd']:.3f} | {1000 * swing['start_v']:.1f} |")
+                     f"{swing['peak_vppd']:.3f} | {round(1000 * swing['start_v'], 1) + 0.0:.1f} |")
     lines += [
         "",
         "## Limits",
@@ -213,7 +213,8 @@ def report(results, errors, devices):
         lines.append(f"{len(over_bound)} of its {len(out_hbts)} HBTs pass that bound: " + ", ".join(
             f"{p} ({max(results[c]['vce'][p] for c in corners):.3f} V)" for p in over_bound) + ".")
     else:
-        lines.append(f"all {len(out_hbts)} of its HBTs stay within it.")
+        top = max((results[c]["vce"][p], p, c) for p in out_hbts for c in corners)
+        lines.append(f"all {len(out_hbts)} of its HBTs stay within it. The largest is {top[1]} at {top[0]:.3f} V ({top[2]}).")
     failed = failures(results, devices)
     lines += ["", "## Failures", ""]
     lines += [f"- {path} ({blocks[path]}): {NAMES[q]} {value:.3f} V at {corner}, over {rating:g} V"
