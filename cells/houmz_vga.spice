@@ -74,8 +74,8 @@ XRC3 e1 c3 gnd rppd w=10u l=0.85u
 XRC4 e2 c4 gnd rppd w=10u l=0.85u
 
 * collector sinks
-* npn cascode: keeps the sink's VCE at the pair's and hides the NMOS drain. Nx=10, because
-* 12.2 mW (9.2 mA at 1.3 V, ff_hot, outer level) heated Nx=5 (2.67 K/mW) to 127.5 C
+* npn cascode: keeps the sink's VCE at the pair's and hides the NMOS drain. Nx=10 (1.43 K/mW):
+* 12 mW at ff_hot's outer level (9.2 mA) took Nx=5 to 127.5 C and takes Nx=10 to 111.7 C
 XQ5 op ncas k1 gnd npn13G2 Nx=10
 XQ6 on ncas k2 gnd npn13G2 Nx=10
 * sg13_hv NMOS on cm, 200 um: the sinks' current from ss_cold to ff_hot stays within CM's output range
