@@ -7,9 +7,43 @@ the architecture's bound of 125 C. Every other HBT stays at 119.5 C or less, the
 OUT at 111.5 C.
 
 Cause: one Nx=5 device carries the sink's whole current at about 1.3 V. The card's thermal
-resistance for Nx=5 is 3.26 kK/W x (4/5)^0.9 = 2.67 K/mW, twice that of an Nx=10 device.
+resistance is 3.26 K/mW x (4/Nx)^0.9, which is 2.67 K/mW for Nx=5 and 1.43 K/mW for Nx=10.
 
-Fix (not made, it sits in houmz_vga): spread the current over more stripes, for example Nx=10
-(1.43 K/mW, a rise near 17 K), or two Nx=5 instances, and check the VGA's output capacitance
-against bw_3db and the overshoot rows. The table of every junction is in
-doc/junction_temperature.md.
+Fix: XQ5 and XQ6 are Nx=10 (commit e3fc96d). Their collectors sit on the VGA's outputs, so
+the larger device adds about 9 fF to each output and costs bandwidth, while the thermal time
+constant (rth x cth) stays near that of Nx=5. With the fix, XQ5 and XQ6 reach 111.7 C at
+ff_hot (16.7 K at 11.7 mW) and 99.2 C at ss_hot, and the hottest junction of the driver is
+BUF's XQ1 at 119.5 C (doc/junction_temperature.md).
+
+Nx=8 (1.74 K/mW) was run as well, from a scratch copy of the cells: XQ5 reaches 115.7 C at
+ff_hot (junction_temp, every block schematic), and bw_3db reads 18.43 GHz at ss_hot and 30.72
+GHz at ff_cold. Nx=10 was kept for the larger margin to 125 C, because heat from neighbouring
+devices is not modelled. The pam4 bench was not run with Nx=8.
+
+## Figures before and after
+
+Before: the cells of 2be6025 (Nx=5). After: e3fc96d (Nx=10), whose cells differ from 727f9b0
+only in a comment. Every run is `signoff sim signoff/houmz.toml BENCH --corner CORNER
+--samples 0` with the front end on its schematic and OUT extracted, except junction_temp,
+which runs benches/rails.toml with every block on its schematic. The Nx=5 runs of pam4 and
+pam4_lo used a copy of signoff/houmz.toml whose schematic key points at 2be6025's cells.
+
+| bench, corner | figure | Nx=5 | Nx=10 | limit |
+|---|---|---|---|---|
+| junction_temp, ff_hot | XQ5/XQ6 at the outer level | 127.5 C (401852d) | 111.7 C | under 125 C |
+| junction_temp, ss_hot | XQ5/XQ6 at the outer level | not listed alone (401852d) | 99.2 C | under 125 C |
+| ac, ss_hot | bw_3db_ghz | 19.26 | 17.94 | at least 16 |
+| ac, ss_hot | peaking_db | 0.086 | 0.066 | |
+| ac, ff_cold | bw_3db_ghz | 32.18 | 29.73 | at least 16 |
+| ac, ff_cold | peaking_db | 0.056 | 0.044 | |
+| pam4_lo, ff_cold | overshoot_pct | 6.29 | 3.08 | at most 15 |
+| vce, ss_cold, VCCO 5.25 V | vce_other_v (VGA's XQ2) | 1.536 (CI run of 28b6b3c) | 1.536 | at most 1.6 |
+| loop, ss_cold | cm_pm_deg | 94.995 | 94.994 | at least 60 |
+| pam4, ff_hot | rlm | 0.91995 | 0.92267 | at least 0.92 |
+| pam4, ff_hot | eye_ratio | 0.8640 | 0.8727 | at least 0.5 |
+
+XQ5 and XQ6 themselves reach 1.343 V of VCE in the vce run at ss_cold. At ff_hot, rlm rises
+from 0.91995 to 0.92267 and meets its 0.92 (rlm_fit 0.92001 to 0.92275). These runs do not
+show whether the cooler cascode or the slower VGA output gives the gain. The pam4 bench was
+not run at the other four corners with Nx=10, and neither were p1db, s11 or the overshoot
+row's worst corner (ss_hot).
