@@ -41,9 +41,11 @@ pam4_lo used a copy of signoff/houmz.toml whose schematic key points at 2be6025'
 | loop, ss_cold | cm_pm_deg | 94.995 | 94.994 | at least 60 |
 | pam4, ff_hot | rlm | 0.91995 | 0.92267 | at least 0.92 |
 | pam4, ff_hot | eye_ratio | 0.8640 | 0.8727 | at least 0.5 |
+| pam4, ss_hot | rlm | 0.94166 | 0.94619 | at least 0.92 |
+| pam4, ss_hot | eye_ratio | 0.8768 | 0.8664 | at least 0.5 |
+| pam4, ss_hot | overshoot_pct | 7.358 | 7.496 | at most 15 |
 
 XQ5 and XQ6 themselves reach 1.343 V of VCE in the vce run at ss_cold. At ff_hot, rlm rises
 from 0.91995 to 0.92267 and meets its 0.92 (rlm_fit 0.92001 to 0.92275). These runs do not
 show whether the cooler cascode or the slower VGA output gives the gain. The pam4 bench was
-not run at the other four corners with Nx=10, and neither were p1db, s11 or the overshoot
-row's worst corner (ss_hot).
+not run at tt, ss_cold or ff_cold with Nx=10, and p1db and s11 were not run.
