@@ -31,7 +31,11 @@ XMP6  ib_dcoc pr  sp6  vcc  sg13_hv_pmos w=80u l=2u ng=8
 XRG1  vcco gsw  gnd  rhigh w=0.5u l=118u
 XRG2  gsw  gnd  gnd  rhigh w=0.5u l=50u
 * inverter: 2/1 um NMOS pulls the switch's gate to gnd against a 330 kohm rhigh pull-up (10 uA)
-XMGI  gpsw gsw  gnd  gnd  sg13_hv_nmos w=2u l=1u ng=1
+XMGI  gmid gsw  gnd  gnd  sg13_hv_nmos w=2u l=1u ng=1
+* cascode on VCC: with VCCO down XMGI is off and the pull-up would put the whole VCC rail across
+* it; the cascode holds XMGI's drain a body-affected threshold under VCC (2.85 V at ff_hot). A gate
+* on pr instead switched ib_out off below VCC 1.5 V, and that edge stopped the VCC ramp in ngspice
+XMGC  gpsw vcc  gmid gnd  sg13_hv_nmos w=2u l=1u ng=1
 XRPU  vcc  gpsw gnd  rhigh w=0.5u l=112u
 * series switch: 20/0.5 um, on with its gate at gnd (ib_out 0.1 % under the others at tt);
 * off with its gate at VCC

@@ -33,7 +33,11 @@ XMP3 cm vref sb vcc sg13_hv_pmos w=2u l=2u
 XMN1 x x gnd gnd sg13_hv_nmos w=4u l=8u
 XMN2 cm x gnd gnd sg13_hv_nmos w=4u l=8u
 
-* dominant pole: 2.4 pF
-XCI cm gnd cap_cmim w=40u l=40u
+* dominant pole: 2.4 pF, split 0.84 pF to VCC and 1.56 pF to gnd. The split drags cm up with a
+* VCC ramp to about 0.35 VCC, within its settled 0.25-0.4 VCC, instead of leaving it at 0 V while
+* the loop slews; from 0 V the VGA's outputs rose to VCC and BUF's sinks reached 1.81 V (ff_hot,
+* 1 us ramp)
+XCIV cm vcc cap_cmim w=23.7u l=23.7u
+XCI cm gnd cap_cmim w=32.3u l=32.3u
 
 .ends houmz_cm

@@ -29,9 +29,13 @@ XCPFN bn   gnd  cap_cmim w=25.8u l=25.8u
 *
 * ---- followers, 100 uA a side at tt: four Nx=1 devices in parallel halve the one-device VBE
 * mismatch (the kit draws 10 % area sigma for each instance, whatever its Nx)
-* collector rppd 11.4 kohm (1.15 V at 100 uA): VCE 0.71..1.45 V at every corner and rail
-XRCFP vcco cfp  gnd  rppd w=1u l=44u
-XRCFN vcco cfn  gnd  rppd w=1u l=44u
+* collector fed by two 9.1 kohm rppd, one from VCCO and one from the output: VCE is about half
+* of Rbt's drop plus VBE less 0.45 V, so it follows VCCO - output at half rate. A feed from VCCO
+* alone put the whole gap on VCE, 2.02 V at ss_cold while the stack was saturated in a VCCO ramp
+XRCFP vcco cfp  gnd  rppd w=1u l=35u
+XRCFN vcco cfn  gnd  rppd w=1u l=35u
+XRCOP sp   cfp  gnd  rppd w=1u l=35u
+XRCON sn   cfn  gnd  rppd w=1u l=35u
 XQFP1 cfp  bp   ep   gnd  npn13G2 Nx=1
 XQFP2 cfp  bp   ep   gnd  npn13G2 Nx=1
 XQFP3 cfp  bp   ep   gnd  npn13G2 Nx=1
@@ -40,8 +44,8 @@ XQFN1 cfn  bn   en   gnd  npn13G2 Nx=1
 XQFN2 cfn  bn   en   gnd  npn13G2 Nx=1
 XQFN3 cfn  bn   en   gnd  npn13G2 Nx=1
 XQFN4 cfn  bn   en   gnd  npn13G2 Nx=1
-* sinks: rppd 27.4 kohm, the collector rppd's material, so VCE = VCCO - 1.42 Ve tracks the rail;
-* needs no bias, so with VCC down the emitters (and the gates behind them) stay at sp - VBE
+* sinks: rppd 27.4 kohm, the collector feed's material, so the feed's drop tracks Ve; needs no
+* bias, so with VCC down the emitters (and the gates behind them) stay at sp - VBE
 XRNFP ep   gnd  gnd  rppd w=1u l=106u
 XRNFN en   gnd  gnd  rppd w=1u l=106u
 *
@@ -58,6 +62,12 @@ XCLP  gp   gn   cap_cmim w=70u l=70u
 * its 12 V breakdown, which an HBT's emitter junction would not stand
 XDGP  gp   vcc  dpantenna l=0.78u w=0.78u
 XDGN  gn   vcc  dpantenna l=0.78u w=0.78u
+* VCCO-down clamps: with VCCO at 0 V the followers are off, the gates fall to 0 V and the loads
+* pull the drains to VCC, the whole rail across MN1/2's VDS and VGD. A diode from each drain to
+* its gate lifts the gate until the pair conducts, so the drains sit near VCC - 1 V. In
+* operation the drains sit 0.29 V (ff_hot) to 0.33 V (ss_cold) under the gates, reverse biased
+XDDP  d1   gp   dpantenna l=0.78u w=0.78u
+XDDN  d2   gn   dpantenna l=0.78u w=0.78u
 *
 * ---- first stage: sg13_hv NMOS pair, 100 uA a side; 160/1 um (160 um2, kit Vth sigma
 * 7 mV um / sqrt(160) = 0.55 mV) and moderate inversion (gm 1.4 mS at tt)
