@@ -32,13 +32,13 @@ XRG1  vcco gsw  gnd  rhigh w=0.5u l=118u
 XRG2  gsw  gnd  gnd  rhigh w=0.5u l=50u
 * inverter: 2/1 um NMOS pulls the switch's gate to gnd against a 330 kohm rhigh pull-up (10 uA)
 XMGI  gmid gsw  gnd  gnd  sg13_hv_nmos w=2u l=1u ng=1
-* cascode on 0.6 VCC: with VCCO down XMGI is off and the pull-up would put the whole VCC rail
-* across it. Its gate at VCC left the whole rail as VGD once the switch was on, and a gate on pr
-* kept ib_out off up to VCC 2.3 V, an edge that stopped the VCC ramp in ngspice
+* cascode on 0.8 VCC: with VCCO down XMGI is off and the pull-up would put the whole VCC rail
+* across it. A gate at VCC left the whole rail as VGD once the switch was on. A gate on pr, or on
+* 0.6 VCC, switched ib_out on late in a VCC ramp with VCCO up, and that edge stopped ngspice
 XMGC  gpsw gc   gmid gnd  sg13_hv_nmos w=2u l=1u ng=1
-* 240 and 360 kohm rhigh, 6 uA
-XRC1  vcc  gc   gnd  rhigh w=0.5u l=81.4u
-XRC2  gc   gnd  gnd  rhigh w=0.5u l=122u
+* 120 and 480 kohm rhigh, 6 uA
+XRC1  vcc  gc   gnd  rhigh w=0.5u l=40.7u
+XRC2  gc   gnd  gnd  rhigh w=0.5u l=162.8u
 XRPU  vcc  gpsw gnd  rhigh w=0.5u l=112u
 * series switch: 20/0.5 um, on with its gate at gnd (ib_out 0.1 % under the others at tt);
 * off with its gate at VCC
