@@ -33,10 +33,9 @@ XMP3 cm vref sb vcc sg13_hv_pmos w=2u l=2u
 XMN1 x x gnd gnd sg13_hv_nmos w=4u l=8u
 XMN2 cm x gnd gnd sg13_hv_nmos w=4u l=8u
 
-* dominant pole: 2.4 pF, split 0.84 pF to VCC and 1.56 pF to gnd. The split drags cm up with a
-* VCC ramp to about 0.35 VCC, within its settled 0.25-0.4 VCC, instead of leaving it at 0 V while
-* the loop slews; from 0 V the VGA's outputs rose to VCC and BUF's sinks reached 1.81 V (ff_hot,
-* 1 us ramp)
+* dominant pole: 2.4 pF, 0.84 pF of it to VCC. A VCC ramp then drags cm to about 0.35 VCC, within
+* its settled 0.25 to 0.4 VCC. With all of it to gnd, cm stayed near 0 V while the loop slewed and
+* BUF's sinks reached 1.81 V (ff_hot, 1 us ramp)
 XCIV cm vcc cap_cmim w=23.7u l=23.7u
 XCI cm gnd cap_cmim w=32.3u l=32.3u
 
