@@ -46,14 +46,18 @@ only 0.36 mA. The collectors sit at VCC and the emitters two VBE under the pads 
 and the pair): VCE is 2 VBE at 0 C, 1.65 V with VCC at 1.85 V. It falls under 1.6 V again from
 VCC 2.1 V on, as the tails start to draw current through the loads.
 
-Not mended. Within the pair nothing can take the 55 mV:
+Not mended. Within the pair nothing takes the 55 mV. Each attempt below ran the case
+vcc_alone_vcco_0 (100 us) at ss_cold unless named otherwise, and the last two were not kept:
 
-1. CM's cap split (above), run: 1.650 V (1 us) and 1.654 V (100 us) at ss_cold, unchanged,
-   because at that VCC the loop and not the cap holds cm.
-2. More collector resistance (XRQ1/2, not run): at 0.36 mA, 30 ohm in place of 15 ohm takes
-   5 mV.
-3. Nx=10 for the pair (not run): it lowers VBE by 16 mV at 0 C and doubles the pair's
-   capacitance in the signal path.
+| attempt | VGA pair VCE | run |
+|---|---|---|
+| CM's cap split (above) | 1.654 V, and 1.650 V with the 1 us ramp | rail_ramp, e69c973 |
+| 30 ohm in place of 15 ohm in the collectors (XRQ1/2) | 1.651 V | scratch case, f9362e6 with this change |
+| Nx=10 for the pair | 1.637 V | scratch case, f9362e6 with this change |
+
+The split leaves it because at that VCC the loop and not the cap holds cm. More collector
+resistance drops little at 0.36 mA, and Nx=10 lowers VBE by 17 mV at the cost of twice the
+pair's capacitance in the signal path.
 
 The levers sit outside the pair: IN's level shift at low VCC, or the VGA's loads and tails.
 
