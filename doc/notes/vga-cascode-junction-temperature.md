@@ -17,8 +17,14 @@ BUF's XQ1 at 119.5 C (doc/junction_temperature.md).
 
 Nx=8 (1.74 K/mW) was run as well, from a scratch copy of the cells: XQ5 reaches 115.7 C at
 ff_hot (junction_temp, every block schematic), and bw_3db reads 18.43 GHz at ss_hot and 30.72
-GHz at ff_cold. Nx=10 was kept for the larger margin to 125 C, because heat from neighbouring
-devices is not modelled. The pam4 bench was not run with Nx=8.
+GHz at ff_cold. Nx=10 was kept at first for the larger margin to 125 C, because heat from neighbouring
+devices is not modelled.
+
+Nx=8 is in the design since IN's level-shift bypass went to 20 pF (doc/notes/rlm-ff-hot.md):
+that change and Nx=10 together left bw_3db at 16.03 GHz at ss_hot. With Nx=8 and the VGA's load
+coils at 90 pH, ac at ss_hot reads 17.05 GHz and pam4 at ff_hot rlm 0.9276 (scratch copy before
+the front end's rail-ramp fixes; signoff sim, front end schematic, OUT extracted), and pam4 and
+pam4_lo at ff_cold read overshoot 4.4 % and 3.1 %.
 
 ## Figures before and after
 
