@@ -136,4 +136,18 @@ XRINJ pg gnd gnd rppd w=1u l=22.8u
 XMPA op pg vcco vcco sg13_hv_pmos w=80u l=0.5u ng=8
 XMPB on pg vcco vcco sg13_hv_pmos w=80u l=0.5u ng=8
 
+* VCC-down clamp: with no bias on ib, MCL lets go of kcl, and the MOS diode MCD lifts ecm to 1.1 to
+* 1.25 V over the corners, which shares the stack's voltage while OUT has no current. 12.6 kohm
+* rppd (0.2 mA) tracks RECM. In operation MCL holds kcl under 0.35 V, so MCD sits 0.4 V reverse
+* biased; a MOS rather than an HBT diode, whose reverse VCE would count in vce_min_out
+XRCL vcco kcl gnd rppd w=0.5u l=26u
+XMCD kcl kcl ecm gnd sg13_hv_nmos w=10u l=1u
+* 10/1 um: kcl under 0.35 V at 0.2 mA with ib at 1.7 V
+XMCL kcl ib gnd gnd sg13_hv_nmos w=10u l=1u
+
+* middle collectors to ground, 38 kohm: with the stack off they pull c2 one VBE under b3, which
+* takes Q2's share down to t3 - t2 less 0.3 V; 70 uA in operation is 0.2 % of Q3's current
+XRL2A c2a gnd gnd rhigh w=0.5u l=14u
+XRL2B c2b gnd gnd rhigh w=0.5u l=14u
+
 .ends houmz_out

@@ -19,10 +19,12 @@ RPPD = {
     'RX2': (6, 0.85), 'RX2C': (7, 0.565), 'RY3': (7, 1.29),
     'RB2': (1, 3.6), 'RB3': (1, 3.6), 'RB3D': (1, 60),
     'RLT': (18, 2.58), 'RPT': (20, 16.8), 'RD1': (1, 12.4), 'RD2': (1, 12.2), 'RCF2': (8, 1.27),
-    'RLB': (2, 21.3), 'RINJ': (1, 22.8),
+    'RLB': (2, 21.3), 'RINJ': (1, 22.8), 'RCL': (0.5, 26),
 }
-# RLT (36 um in the schematic) is drawn as two 18 um halves side by side in the bottom row
+# RLT (36 um in the schematic) is drawn as two 18 um halves in the bottom row
 RSIL = {'RRS': (0.5, 52), 'RY3C': (14, 28)}
+RHIGH = {'RL2': (0.5, 14)}
+NMOS = {'MCL': (10, 1.0), 'MCD': (10, 1.0)}
 PMOS = {'MP': (80, 0.5, 8), 'MPD': (10, 0.5, 1)}
 CMIM = {'CB2M': 20, 'CB3M': 20, 'CN2': 20, 'CT3': 30, 'CT2': 30, 'CD2': 17.5, 'CD3': 8}
 
@@ -143,6 +145,33 @@ def npn(side, x, y, nx):
 
 def npn_width(nx):
     return 1.85 * (nx - 1) + 6.7
+
+
+# one-finger sg13_hv NMOS, fingers upright: gate pad below the device, drain and source pads above
+# it, each a Metal3 bar across the column; returned as {'g', 'd', 's'} in cell coordinates
+NMOS_WIDTH = 4.5
+
+
+def nmos(x, y, w, l):
+    place('nmosHV', {'w': f'{w}u', 'l': f'{l}u', 'ng': '1'}, x, y)
+    x0, x1 = x - 2.0 + 0.2, x - 2.0 + NMOS_WIDTH - 0.2
+    # gate: poly bar below with one contact, as in the output lift
+    rect('GP', x + 0.34, y - 0.6, x + 0.34 + l, y - 0.18)
+    rect('GP', x - 1.0, y - 1.0, x + 0.34 + l, y - 0.6)
+    rect('CNT', x - 0.85, y - 0.88, x - 0.69, y - 0.72)
+    rect('M1', x0, y - 1.5, x - 0.55, y - 0.6)
+    stack('M1', 'M3', x0, y - 1.5, x - 1.2, y - 0.6)
+    rect('M3', x0, y - 1.5, x1, y - 0.6)
+    # source and drain strips widened, up on Metal2 to their bars
+    bars = {'d': (y + w + 0.6, y + w + 1.7), 's': (y + w + 2.2, y + w + 3.3)}
+    for net, c in (('s', x + 0.1), ('d', x + l + 0.53)):
+        rect('M1', c - 0.2, y + 1.0, c + 0.2, y + w - 1.0)
+        vias('M1', 'M2', c - 0.2, y + 1.0, c + 0.2, y + w - 1.0)
+        rect('M2', c - 0.2, y + 1.0, c + 0.2, bars[net][1])
+        rect('M3', x0, bars[net][0], x1, bars[net][1])
+        vias('M2', 'M3', c - 0.2, bars[net][0], c + 0.2, bars[net][1])
+    return {'g': (x0, y - 1.5, x1, y - 0.6), 'd': (x0, bars['d'][0], x1, bars['d'][1]),
+            's': (x0, bars['s'][0], x1, bars['s'][1])}
 
 
 # rppd or rsil: Metal3 pads at both heads, returned as (bottom, top) in cell coordinates
@@ -358,6 +387,28 @@ for side in (A, B):
 
     rails[side.tag]['b2'] = (Y2 - 2.2, Y2 - 1.05)
     rails[side.tag]['b3'] = (Y3 - 2.2, Y3 - 1.05)
+
+# c2 pull-downs above the gap between the two stacks, clear of the devices' active area: each
+# middle-collector plate reaches its resistor by a Metal4 riser up the gap; the upper pads sit on a
+# substrate tap and on a Metal5 ground line from the aux columns' ground lanes
+RL2_X = -3.05
+RL2_Y = Y3 + 5.82
+GND_LINE = (46.9, 47.6)
+RL2_TOP = {}
+for side in (A, B):
+    w, l = RHIGH['RL2']
+    bottom, upper = rppd(side, RL2_X, RL2_Y, w, l, 'rhigh')
+    end = rails[side.tag]['Q2'][1] if side is A else rails[side.tag]['Q2'][0]
+    riser = sorted((side.x(-3.8), side.x(-2.8)))
+    xs = sorted((end - side.sx * 0.5, riser[1] if side is A else riser[0]))
+    rect('M4', xs[0], Y2 + 2.0, xs[1], Y3 - 0.5)
+    rect('M4', riser[0], Y2 + 2.0, riser[1], bottom[3])
+    vias('M3', 'M4', riser[0], bottom[1], riser[1], bottom[3])
+    place('ptap1', {'w': '2.5u', 'l': '1u'}, upper[0] + 0.03, upper[3] + 0.3)
+    rect('M1', upper[0], upper[1], upper[2], upper[3] + 1.19)
+    stack('M3', 'M5', *upper)
+    rect('M5', upper[0], GND_LINE[0], upper[2], upper[3])
+    RL2_TOP[side.tag] = upper
 
 
 
@@ -593,6 +644,11 @@ for side in (A, B):
     xs = sorted((lx[0] if side is A else lx[1], cd2[0] if side is A else cd2[2]))
     rect('M5', xs[0], CD2_Y, xs[1], CD2_Y + CMIM['CD2'])
     tops['gnd'] = CD2_Y + CMIM['CD2']
+    # ground line over to the c2 pull-downs, under the pg line
+    pad = RL2_TOP[tag]
+    xs = sorted((lx[0] if side is A else lx[1], pad[2] if side is A else pad[0]))
+    rect('M5', xs[0], GND_LINE[0], xs[1], GND_LINE[1])
+    tops['gnd'] = GND_LINE[1]
     lift(side, tops)
 
     # lanes down to the bus; all but gnd pass under it on Metal3
@@ -634,6 +690,14 @@ vias('M3', 'M4', *right)
 vias('M3', 'M4', right[0], ecm_y, right[2], ecm_y + 1.47)
 rect('M4', left[0], GND_Y - 1.0, left[2], left[3])
 vias('M3', 'M4', *left)
+# ecm also reaches the channel for the VCC-down clamp in the bottom row: from the strip's left end
+# on Metal2 under the tb rail and the bus, down the row's left edge
+ECM_LANE = (-113.9, -112.9)
+rect('M2', ECM_LANE[0], ecm_y, REB_X - 0.3 + 0.6, ecm_y + 1.0)
+vias('M2', 'M3', REB_X - 0.3, ecm_y, REB_X - 0.3 + 0.6, ecm_y + 1.0)
+rect('M2', ECM_LANE[0], GND_Y - TRACK - 1.6, ECM_LANE[1], ecm_y + 1.0)
+stack('M2', 'M4', ECM_LANE[0], GND_Y - TRACK - 1.6, ECM_LANE[1], GND_Y - TRACK - 0.5)
+lane_ends.append(('ecm', ECM_LANE))
 
 # eb landing for side b's auxiliary emitters, REA's upper pad mirrored, on Metal5 to eb_bot
 land = (-E_LAND[1], E_BUS[0], -E_LAND[0], E_BUS[1] + 0.47)
@@ -650,10 +714,12 @@ ROW = [
     ('rppd', 'RINJ', ('pg', 'gnd')), ('rppd', 'RX2C', ('t2', 't2x')), ('rsil', 'RY3C', ('t3', 't3y')),
     ('npn', 'QR', ('cr', 'tb', 'er')), ('rppd', 'RRC', ('ib', 'cr')), ('rppd', 'RR', ('er2', 'gnd')),
     ('npn', 'QH', ('ch', 'ib', 'tb')), ('rppd', 'RH', ('t2', 'ch')), ('rppd', 'RPD', ('tb', 'gnd')),
+    ('nmos', 'MCD', ('kcl', 'kcl', 'ecm')), ('nmos', 'MCL', ('kcl', 'ib', 'gnd')),
     ('rppd', 'RD1', ('vcco', 'n2')), ('rppd', 'RD2', ('n2', 'xd')),
     ('npn', 'QD3', ('xd', 'xd', 'xd2')), ('npn', 'QD2', ('xd2', 'xd2', 'xd1')), ('npn', 'QD1', ('xd1', 'xd1', 'gnd')),
-    ('npn', 'QF2', ('cf2', 'n2', 't2')), ('rppd', 'RCF2', ('t3', 'cf2')), ('rppd', 'RLB', ('t2', 'gnd')),
-    ('rppd', 'RLT', ('vcco', 't3')), ('rppd', 'RLT', ('vcco', 't3')), ('rppd', 'RPT', ('t3', 'gnd')),
+    ('npn', 'QF2', ('cf2', 'n2', 't2')), ('rppd', 'RCF2', ('t3', 'cf2')),
+    ('rppd', 'RLT', ('vcco', 't3')), ('rppd', 'RLB', ('t2', 'gnd')), ('rppd', 'RCL', ('vcco', 'kcl')),
+    ('rppd', 'RLT', ('vcco', 't3')), ('rppd', 'RPT', ('t3', 'gnd')),
 ]
 # the two long resistors lie flat above the row, their heads clear of the row's stubs
 FLAT = [('rppd', 'RB3D', ('gnd', 'b3m'), -3.0), ('rsil', 'RRS', ('er2', 'er'), 62.0)]
@@ -667,6 +733,8 @@ GAP = 1.0
 def width(kind, name):
     if kind == 'npn':
         return npn_width(NPN[name])
+    if kind == 'nmos':
+        return NMOS_WIDTH
     return max({**RPPD, **RSIL}[name][0], 2.6) + 0.4
 
 
@@ -680,8 +748,7 @@ for kind, name, nets, x in FLAT:
         blocked.append((x0 - 0.6, x1 + 0.6))
 
 # x places of the row and of every stub
-span = sum(width(k, n) + GAP for k, n, _ in ROW)
-x = -span / 2 - 10.0
+x = ECM_LANE[1] + GAP
 columns = []
 pins = list(flat_pins)
 for kind, name, nets in ROW:
@@ -690,8 +757,11 @@ for kind, name, nets in ROW:
         if x + w > lo and x < hi:
             x = hi + GAP
     columns.append((x, kind, name, nets))
-    if kind == 'npn':
-        x0, x1 = x + 3.35 - 0.925, x + 3.35 + 1.85 * NPN[name] - 0.925
+    if kind in ('npn', 'nmos'):
+        if kind == 'npn':
+            x0, x1 = x + 3.35 - 0.925, x + 3.35 + 1.85 * NPN[name] - 0.925
+        else:
+            x0, x1 = x + 0.2, x + NMOS_WIDTH - 0.2
         third = (x1 - x0) / 3
         for net, k in zip(nets, (2, 0, 1)):
             pins.append((net, x0 + k * third + 0.15, x0 + (k + 1) * third - 0.15))
@@ -790,6 +860,15 @@ for x, kind, name, nets in columns:
         for net, pad, k in zip(nets, ('c', 'b', 'e'), (2, 0, 1)):
             stub(net, x0 + k * third + 0.15, x0 + (k + 1) * third - 0.15, pads[pad][1], pads[pad][3])
         row_bottom = min(row_bottom, ROW_TOP - 3.78 - 3.33)
+    elif kind == 'nmos':
+        w, l = NMOS[name]
+        y = ROW_TOP - 1.36 - 3.3 - w
+        pads = nmos(x + 2.0, y, w, l)
+        x0, x1 = x + 0.2, x + NMOS_WIDTH - 0.2
+        third = (x1 - x0) / 3
+        for net, pad, k in zip(nets, ('d', 'g', 's'), (2, 0, 1)):
+            stub(net, x0 + k * third + 0.15, x0 + (k + 1) * third - 0.15, pads[pad][1], pads[pad][3])
+        row_bottom = min(row_bottom, y - 2.0)
     else:
         w, l = {**RPPD, **RSIL}[name]
         y0 = ROW_TOP - l - 1.6
