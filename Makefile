@@ -36,6 +36,8 @@ pytest:
 # generated files must equal what their generators write now
 generated:
 	$(PYTHON) benches/gen_vce.py --check
+	$(PYTHON) benches/gen_rails.py --check
+	$(PYTHON) benches/gen_overdrive.py --check
 
 benches/vce.sp: benches/gen_vce.py $(wildcard cells/*.spice)
 	$(PYTHON) benches/gen_vce.py

@@ -171,6 +171,11 @@ sits at the pads' own level, 50 ohm lines (benches/houmz_line.inc, 50 ps) into 1
 - benches/crossed.toml and python/crossed_report.py: `make crossed` runs each block's shortest
   bench and the short whole-driver benches at four crossed corners, recorded in
   doc/crossed_corners.md.
+- benches/gen_rails.py, benches/gen_overdrive.py and their reports in python/: outside CI,
+  `make rail-ramp` powers the driver up with the rails ramped alone and in both orders,
+  `make junction-temp` tabulates every HBT's self-heating at 95 C, and `make overdrive` drives it
+  to 3 Vppd at VCCO 5.25 V; each records every device's stress against the model card's values,
+  failures too, in doc/rail_ramp.md, doc/junction_temperature.md and doc/overdrive.md.
 - python/, tests/ (tests/cases/: the PRBS7 PAM4 stimuli and their generator; tests/faults/: the
   planted faults, each a patch that signoff applies to a copy).
 - doc/design_review.rst (the review table), doc/notes/ (each design failure met, its cause and fix).
