@@ -228,10 +228,13 @@ sign-off run named in the README's results table.
    * - D4
      - The 3 Vppd overdrive run of the plan's make targets is not built and was not listed.
      - medium
-     - Listed in signoff/pending (overdrive_3vppd) until built; at 2.4 Vppd OUT's highest VCE is
-       1.443 V (XQH, ff_hot, VCCO 5.25 V), so the overdrive is where the rating is at risk.
-     - None yet.
-     - Open (pending).
+     - Built as `make overdrive` (benches/gen_overdrive.py, python/overdrive_report.py): the
+       whole driver at maximum control and VCCO 5.25 V with the input EMF that gives 3.0 Vppd at
+       the 100 MHz gain, every device's stress against the card's values and the 3.3 V rating.
+     - make overdrive at all five corners on 88f74fd (front end schematic, OUT extracted),
+       doc/overdrive.md; tests/test_overdrive_report.py.
+     - Closed: the outputs reach 2.64 to 2.84 Vppd settled and no device passes its rating. The
+       largest HBT VCE is 1.530 V (BUF's XQ1, ff_hot) and the largest in OUT 1.443 V (XQH).
    * - X1
      - Crossed corners outside the locked ones.
      - medium
