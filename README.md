@@ -81,12 +81,12 @@ table (python/houmz_plot.py).
 
 ![The drawn output stage](doc/houmz_out_layout.png)
 
-The output stage as drawn by layout/houmz_out.py (`make layout-png`): 308.2 x 220.9 um, 68,081
+The output stage as drawn by layout/houmz_out.py (`make layout-png`): 308.2 x 222.5 um, 68,574
 um2 (houmz_out.area_um2 of the run named in the table). The two stacks sit at the top with the
 common-centroid bottom pair (ABBA ABBA, a shorted dummy at each end) between them and the
 output-lift PMOS above them, each side's auxiliary paths in a column beside its stack, the
-reference, helper and VCCO ladder in the bottom row, and the large cap_cmim along the bottom
-edge.
+middle devices' pull-downs above the gap between the stacks, the reference, helper, VCCO ladder
+and the VCC-down clamp on ecm in the bottom row, and the large cap_cmim along the bottom edge.
 
 ## Two commands
 
