@@ -71,9 +71,11 @@ sign-off run named in the README's results table.
    * - DR8
      - VCC up with VCCO down: OUT's tails draw through BUF (about 75 mW a device).
      - high
-     - OUT's reference is fed only while VCCO is up.
-     - Rail-ramp make target.
-     - Not built yet (pending rail_ramp).
+     - OUT's reference is fed only while VCCO is up (BIAS's switch on ib_out).
+     - make rail-ramp (doc/rail_ramp.md).
+     - Rail ramp at tt, ff_hot and ss_cold on 88f74fd: the peak VCC current stays near its final
+       value in every case with VCCO down. Devices over the card's value while the rails ramp
+       are listed in pending (rail_ramp_ratings).
    * - DR9
      - Offset loop with the wrong sign reads 90 degrees; injection at the pads spoils S11.
      - high
@@ -98,10 +100,11 @@ sign-off run named in the README's results table.
    * - S2
      - VCCO up with VCC down.
      - high
-     - Block benches ran one rail off for BIAS and DCOC; clamps for ecm and DCOC's gates are not
-       built yet.
-     - Rail-ramp make target.
-     - Not built yet (pending rail_ramp, vcc_down_clamps).
+     - DCOC's gates are clamped a diode above VCC, and OUT holds ecm near 1.1 V with a clamp
+       that its bias turns off (XRCL, XMCD, XMCL), with pull-downs on the middle collectors.
+     - make rail-ramp (doc/rail_ramp.md).
+     - With VCC at 0 V and VCCO up, OUT's stack stays under 1.6 V (1.44 V the highest, tt);
+       the tail helper XQH still holds 2.92 V and is listed in pending (rail_ramp_ratings).
    * - S3
      - VGA saturates at ff_hot at reduced gain.
      - high
@@ -240,4 +243,4 @@ sign-off run named in the README's results table.
      - medium
      - Four crossings run outside CI: fast and hot with both rails low, slow and cold with both rails high, slow transistors with fast passives, fast transistors with slow passives (benches/blocks/blocks.toml).
      - ``make crossed`` (doc/crossed_corners.md).
-     - Rerun after OUT's auxiliary inputs moved onto the bottom emitters and the VGA's low-control pole (make crossed, schematic front end, OUT extracted). Fast and hot with both rails low now passes every check. Three crossings miss, each listed in pending: fast transistors with slow passives (OUT's smallest VCE 0.359 V, its tails copying the reference through 70 mV of degeneration; DCOC's follower now 1.579 V, met), slow transistors with fast passives (the driver's swing ends near 2.33 Vppd, so the vce rows print nothing; OUT alone 1.56 V on a settled step), and slow and cold with both rails high (smallest VCE 0.501 V).
+     - Rerun on 88f74fd (make crossed, schematic front end, OUT extracted), with IN's 20 pF bypass, the rail-ramp fixes and OUT's ecm clamp in. Fast and hot with both rails low passes every check. Three crossings miss, each listed in pending and none mended: fast transistors with slow passives (OUT's smallest VCE 0.364 V, its tails copying ib x R through 70 mV of degeneration), slow transistors with fast passives (the driver's swing ends near 2.33 Vppd, so the vce rows print nothing; OUT alone 1.555 V on a settled step), and slow and cold with both rails high (smallest VCE 0.505 V).
