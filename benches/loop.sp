@@ -28,8 +28,8 @@ XOUT  buf_op buf_on outp outn out_lp out_ln ecm ib_out vcco 0 houmz_out
 XCM   ecm cmx ib_cm vcc 0 houmz_cm
 XDCOC spx snx in_op in_on ib_dcoc vcc vcco 0 houmz_dcoc
 XBIAS iref ib_in ib_vga ib_buf ib_out ib_cm ib_dcoc vcco vcc 0 houmz_bias
-XL1P vga_lp vcc houmz_coil l=0.05n
-XL1N vga_ln vcc houmz_coil l=0.05n
+XL1P vga_lp vcc houmz_coil l=0.09n
+XL1N vga_ln vcc houmz_coil l=0.09n
 XL2P out_lp vcco houmz_coil l=0.1n
 XL2N out_ln vcco houmz_coil l=0.1n
 CPADIP inp 0 50f

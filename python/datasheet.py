@@ -30,6 +30,14 @@ class DatasheetError(Exception):
     pass
 
 
+
+def order_of(path):
+    """The rail-ramp record's recommended power-up order, the sentence after 'Recommended order:'."""
+    for line in open(path):
+        if line.startswith("Recommended order: "):
+            return line[len("Recommended order: "):].strip().rstrip(".")
+    raise DatasheetError(f"{path} has no 'Recommended order:' line")
+
 def entries(config, key):
     """Every [[key]] table of a configuration and of the files it includes, includes first."""
     with open(os.path.join(ROOT, config), "rb") as f:
@@ -238,6 +246,7 @@ def document(run, run_out, run_name, plots):
     vce_low = fmt(min(v for v, _ in values["vce_min_out"])) if "vce_min_out" in values else "not measured"
     docs = {name: os.path.exists(os.path.join(ROOT, "doc", f"{name}.md"))
             for name in ("rail_ramp", "junction_temperature")}
+    rail_order = order_of(os.path.join(ROOT, "doc", "rail_ramp.md")) if docs["rail_ramp"] else None
     figures = "\n".join(f"![{title}]({os.path.relpath(path, os.path.join(ROOT, 'doc'))})\n\n{caption}\n"
                         for title, path, caption in plots)
     return f"""# HOUMZ datasheet
@@ -286,7 +295,7 @@ Levels at rest from the power run at tt (schematic front end, OUT extracted).
 | VCC | 3.135 to 3.465 V | the corners |
 | VCCO | 4.75 to 5.25 V | the corners |
 | temperature | 0 to 95 C | the corners |
-| rail order | {'see doc/rail_ramp.md' if docs['rail_ramp'] else 'not yet characterised (rail ramp not built)'} | {'rail ramp' if docs['rail_ramp'] else ''} |
+| rail order | {rail_order + ' (doc/rail_ramp.md)' if rail_order else 'not yet characterised (rail ramp not built)'} | {'rail ramp, schematic' if rail_order else ''} |
 | output-stage HBT VCE, peak at full swing, VCCO 5.25 V | {vce('vce_peak')} V (limit 1.5 V) | vce bench, schematic, OUT extracted |
 | other HBT VCE, peak | {vce('vce_other')} V (limit 1.6 V) | vce bench |
 | sg13_hv MOS VDS and VGD, largest | {vce('hv_vds')} V (limit 3.3 V) | vce bench |

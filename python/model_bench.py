@@ -81,8 +81,8 @@ XBUF  vga_op vga_on buf_op buf_on ib_buf vcc 0 houmz_buf
 XOUT  buf_op buf_on outp outn out_lp out_ln ecm ib_out vcco 0 houmz_out
 XCM   ecm cm ib_cm vcc 0 houmz_cm
 XDCOC outp outn in_op in_on ib_dcoc vcc vcco 0 houmz_dcoc
-XL1P vga_lp vcc houmz_coil l=0.05n
-XL1N vga_ln vcc houmz_coil l=0.05n
+XL1P vga_lp vcc houmz_coil l=0.09n
+XL1N vga_ln vcc houmz_coil l=0.09n
 XL2P out_lp vcco houmz_coil l=0.1n
 XL2N out_ln vcco houmz_coil l=0.1n
 CPADOP outp 0 50f

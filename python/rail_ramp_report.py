@@ -129,6 +129,7 @@ def case_table():
 def report(results, errors, run_name):
     corners = [c for c in CORNERS if c in results]
     devices = gen_rails.devices()
+    orders, recommended = order_rows(results, devices)
     lines = [
         "# Rail ramp",
         "",
@@ -164,6 +165,17 @@ def report(results, errors, run_name):
         "| quantity | device | value | corner | case | card value |",
         "|---|---|---|---|---|---|",
         *worst_rows(results, devices),
+        "",
+        "## Rail order",
+        "",
+        "Each power-up order passes through three of the cases above (the rail that comes up first",
+        "ramps alone with the other at 0 V, then the second ramps with the first held up), and its",
+        "power-down passes through the same states in reverse. The largest value of each kind over",
+        "those cases:",
+        "",
+        *orders,
+        "",
+        recommended,
         "",
         "## Rail currents",
         "",
@@ -250,6 +262,58 @@ def worst_rows(results, devices):
         if best:
             rows.append(f"| {names[quantity]} | {best[1]} | {cell(best[0], limit)} | {best[2]} | {best[3]} | {limit:g} V |")
     return rows
+
+
+# the cases each power-up order passes through; power-down runs them in reverse
+ORDERS = (
+    ("VCC first", ("vcc_alone_vcco_0", "vcco_alone_vcc_up", "vcc_then_vcco")),
+    ("VCCO first", ("vcco_alone_vcc_0", "vcc_alone_vcco_up", "vcco_then_vcc")),
+)
+
+
+def order_worst(results, devices, names):
+    """(value, device, corner, case) of the largest value of the quantities over the cases named."""
+    best = None
+    for _, path, _, _ in devices:
+        for corner, cases in results.items():
+            for tag, table in cases.items():
+                if tag.rsplit("_", 1)[0] not in names:
+                    continue
+                for quantity in ("vce", "vds", "vgd"):
+                    value = table.get(quantity, {}).get(path)
+                    if value is not None and (best is None or value > best[0]):
+                        best = (value, path, corner, tag)
+    return best
+
+
+def order_rows(results, devices):
+    """The rail-order table and the sentence that recommends one order: the order whose worst
+    HBT VCE sits least over the card's value."""
+    hbts = [d for d in devices if d[2] == gen_rails.HBT]
+    hvs = [d for d in devices if d[2] != gen_rails.HBT]
+    rows = ["| order | cases | largest HBT VCE | largest sg13_hv VDS or VGD |", "|---|---|---|---|"]
+    ranked = []
+    for order, names in ORDERS:
+        hbt = order_worst(results, hbts, names)
+        hv = order_worst(results, hvs, names)
+        if hbt is None or hv is None:
+            rows.append(f"| {order} | {', '.join(names)} | not run | not run |")
+            continue
+        ranked.append((hbt[0], order, hbt))
+        rows.append(f"| {order} | {', '.join(names)} | {cell(hbt[0], LIMITS['vce'][0])} V ({hbt[1]}, "
+                    f"{hbt[2]}, {hbt[3]}) | {cell(hv[0], LIMITS['vds'][0])} V ({hv[1]}, {hv[2]}, {hv[3]}) |")
+    if len(ranked) < len(ORDERS):
+        return rows, "Recommended order: not decided, because a case of each order did not run."
+    ranked.sort()
+    value, order, worst_hbt = ranked[0]
+    other = ranked[-1]
+    first, second = ("VCC", "VCCO") if order == "VCC first" else ("VCCO", "VCC")
+    verdict = ("within the card's value" if value <= LIMITS["vce"][0]
+               else f"{value:.3f} V at most ({worst_hbt[1]}), over the card's {LIMITS['vce'][0]:g} V")
+    sentence = (f"Recommended order: {first} before {second} on power-up and {second} before {first} on "
+                f"power-down; the HBTs then reach {verdict}, against {other[0]:.3f} V ({other[2][1]}) in the "
+                f"other order.")
+    return rows, sentence
 
 
 def case_order(tag):

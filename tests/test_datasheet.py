@@ -46,3 +46,13 @@ def test_printed_reads_figures(tmp_path):
     (tmp_path / "run.log").write_text("noise\nicc_rest_ma = 48.4\ntotal_mw            =  6.8e+02 from= 1\n")
     found = datasheet.printed(str(tmp_path / "run.log"))
     assert found["icc_rest_ma"] == pytest.approx(48.4) and found["total_mw"] == pytest.approx(680)
+
+
+def test_rail_order_read_from_the_record(tmp_path):
+    print("datasheet: rail order from the rail-ramp record")
+    record = tmp_path / "rail_ramp.md"
+    record.write_text("# Rail ramp\n\nRecommended order: VCC before VCCO on power-up; more.\n")
+    assert datasheet.order_of(str(record)) == "VCC before VCCO on power-up; more"
+    record.write_text("# Rail ramp\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.order_of(str(record))

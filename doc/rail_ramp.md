@@ -48,6 +48,20 @@ are listed again under Failures.
 | sg13_hv VDS | xdut.xbias.xmpsw | **3.131** | ss_cold | vcco_alone_vcc_up_1u | 3 V |
 | sg13_hv VGD | xdut.xbias.xmpsw | **3.131** | ss_cold | vcco_alone_vcc_up_1u | 3 V |
 
+## Rail order
+
+Each power-up order passes through three of the cases above (the rail that comes up first
+ramps alone with the other at 0 V, then the second ramps with the first held up), and its
+power-down passes through the same states in reverse. The largest value of each kind over
+those cases:
+
+| order | cases | largest HBT VCE | largest sg13_hv VDS or VGD |
+|---|---|---|---|
+| VCC first | vcc_alone_vcco_0, vcco_alone_vcc_up, vcc_then_vcco | **1.677** V (xdut.xout.xqh, ss_cold, vcco_alone_vcc_up_1u) | **3.131** V (xdut.xbias.xmpsw, ss_cold, vcco_alone_vcc_up_1u) |
+| VCCO first | vcco_alone_vcc_0, vcc_alone_vcco_up, vcco_then_vcc | **2.923** V (xdut.xout.xqh, tt, vcc_alone_vcco_up_100u) | 2.664 V (xdut.xbias.xmgc, ff_hot, vcc_alone_vcco_up_1u) |
+
+Recommended order: VCC before VCCO on power-up and VCCO before VCC on power-down; the HBTs then reach 1.677 V at most (xdut.xout.xqh), over the card's 1.6 V, against 2.923 V (xdut.xout.xqh) in the other order.
+
 ## Rail currents
 
 Peak and final supply currents in mA, with the bottom-emitter common mode (ecm) of the
