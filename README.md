@@ -15,7 +15,7 @@ hand-written SPICE subcircuit of the kit's devices, simulated in ngspice.
 ```
  VCC 3.3 V                                                     VCCO 5.0 V
     |                                                              |  L2 100 pH (Q 10)
- Rt 50 (rppd)        L1 50 pH (Q 10) to VCC                        |  Rbt 50 (rppd)
+ Rt 50 (rppd)        L1 90 pH (Q 10) to VCC                        |  Rbt 50 (rppd)
 inp -+-> IN --------> VGA -------------> BUF --------> OUT ---------+--> outp -- 50 ohm line --+
 inn -+-> followers,   degenerated pair,  followers,    3-high stack,    outn -- 50 ohm line --+-- 100 ohm
          tracking     two triode NMOS    collector     aux paths from the
