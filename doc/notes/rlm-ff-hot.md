@@ -64,3 +64,12 @@ at 40 stripes a side (four Nx=10 units, the auxiliary resistors scaled to keep t
 swing) raised the whole driver's rlm at ff_hot from 0.935 to 0.941 on the schematic and OUT's
 static RLM from 0.950 to 0.956, with 0.7 dB more gain. It needs the layout redrawn and the
 vce rows run again, and it is not in the design.
+
+## With the later changes
+
+IN's bypass and the VGA's Nx=10 collector-sink cascodes together left bw_3db at 16.03 GHz at
+ss_hot (ac, signoff sim, front end schematic, OUT extracted). The cascodes went back to Nx=8
+(115.5 C at ff_hot) and the VGA's load coils from 50 to 90 pH, which gives 17.05 GHz there. On
+88f74fd, with the front end's rail-ramp fixes and OUT's ecm clamp merged as well, pam4 at ff_hot
+reads rlm 0.9271 and eye_ratio 0.868, pam4 at ss_hot rlm 0.957, pam4_lo at ff_hot rlm 0.933
+(signoff sim, nominal sample, front end schematic, OUT extracted).
