@@ -62,6 +62,14 @@ IBUF vcc ib_buf 100u
 IOUT vcc ib_out 100u
 ICM vcc ib_cm 100u
 IDCOC vcc ib_dcoc 100u
+* 100 Mohm from each ib to ground: an ideal source into a node whose devices start off gave the
+* operating point no path at ff_hot at half the control points (OUT extracted); 10 nA, 0.01 %
+RLIN ib_in 0 100Meg
+RLVGA ib_vga 0 100Meg
+RLBUF ib_buf 0 100Meg
+RLOUT ib_out 0 100Meg
+RLCM ib_cm 0 100Meg
+RLDCOC ib_dcoc 0 100Meg
 
 * 50 ohm sources at the pads' level: 1 V differential EMF in .ac, the 1 GHz ladder in .tran
 VPAT pat sine dc 0 ac 1

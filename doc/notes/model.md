@@ -112,3 +112,15 @@ vgc = 0. The other corners were not run with the fault. Their VGA ranges in the 
 - Verilator and Icarus count a short `$sscanf` match differently (Verilator returns -1 where
   Icarus returns the fields found), so the parameter reader tests a third field and a number's
   trailing characters with separate calls.
+
+## Operating point of the blocks deck at ff_hot
+
+After OUT gained its ecm clamp (gated by its ib) the model bench stopped at ff_hot: the
+operating point of model_blocks.sp failed at vgc = 0, VCC / 4 and VCC / 2 (gmin and source
+stepping and the transient fallback all gave up, with "trouble with xin.xq1"), while the other
+points and the whole driver's benches converged. Restarting each point (reset), extra gmin
+steps, noopiter, a reversed or a DC-swept order of the control points did not clear every point.
+The deck feeds each block's ib from an ideal 100 uA source, where the driver has BIAS's mirrors
+with their own output resistance, so a node whose devices start off has no DC path for the
+Newton iterations. A 100 Mohm resistor from each ib to ground (10 nA, 0.01 % of the bias) gives
+every control point a converged operating point at ff_hot without gmin stepping.
