@@ -36,13 +36,18 @@ XMGI  gmid gsw  gnd  gnd  sg13_hv_nmos w=2u l=1u ng=1
 * across it. A gate at VCC left the whole rail as VGD once the switch was on. A gate on pr, or on
 * 0.6 VCC, switched ib_out on late in a VCC ramp with VCCO up, and that edge stopped ngspice
 XMGC  gpsw gc   gmid gnd  sg13_hv_nmos w=2u l=1u ng=1
-* 120 and 480 kohm rhigh, 6 uA
+* 120, 360 and 120 kohm rhigh, 6 uA; the lower tap (0.2 VCC) is the gate of XMPC
 XRC1  vcc  gc   gnd  rhigh w=0.5u l=40.7u
-XRC2  gc   gnd  gnd  rhigh w=0.5u l=162.8u
+XRC2  gc   gcp  gnd  rhigh w=0.5u l=122.1u
+XRC3  gcp  gnd  gnd  rhigh w=0.5u l=40.7u
 XRPU  vcc  gpsw gnd  rhigh w=0.5u l=112u
 * series switch: 20/0.5 um, on with its gate at gnd (ib_out 0.1 % under the others at tt);
 * off with its gate at VCC
-XMPSW ib_out gpsw po vcc  sg13_hv_pmos w=20u l=0.5u ng=2
+XMPSW psw  gpsw po   vcc  sg13_hv_pmos w=20u l=0.5u ng=2
+* cascode on 0.2 VCC, the switch's size: with VCCO down ib_out falls to 0 V and the switch alone
+* held the whole VCC rail as VDS and VGD (3.13 V at ss_cold). psw now stops near 0.2 VCC + Vth, so
+* the two share it. 0.3 VCC lifted po to 2.41 V at ss_cold and cost OUT 0.3 % of its current
+XMPC  ib_out gcp psw  vcc  sg13_hv_pmos w=20u l=0.5u ng=2
 *
 * estimated wire loads
 C1 pr   gnd 20f

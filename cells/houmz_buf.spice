@@ -26,8 +26,10 @@ XRK2 on k2 gnd rppd w=10u l=0.35u
 * reference
 * ib (100 uA) on a Nx=1 diode with 4 kohm (0.40 V)
 XQ0 q0c nb e0 gnd npn13G2 Nx=1
-* 7 kohm drops 0.7 V of ib, so Q0's VCE is about 1.1 V
-XRQ0 ib q0c gnd rppd w=1u l=26.6u
+* NMOS diode in the collector, twice the helper's width, so Q0's VCE rests at VBE plus the
+* helper's VGS less the diode's (0.78 to 0.86 V). A 7 kohm rppd here let the collector follow ib
+* early in a VCC ramp, before Q0 conducts, up to Vth + VBE (1.665 V at ss_cold)
+XMD ib ib q0c gnd sg13_hv_nmos w=20u l=0.45u ng=4
 XRE0 e0 gnd gnd rppd w=1u l=15.1u
 * beta helper: sg13_hv follower carries the sinks' base current, not ib
 XMH vcc ib nb gnd sg13_hv_nmos w=10u l=0.45u ng=2
