@@ -56,6 +56,10 @@ XQH ch ib tb gnd npn13G2 Nx=1
 XRH t2 ch gnd rppd w=1u l=4.3u
 * 2 kohm: 0.5 mA keeps the helper on
 XRPD tb gnd gnd rppd w=1u l=7.4u
+* 6.6 kohm across QH to RPD: while ib is still off it holds QH's VCE to 0.6 of t2 (t2 is near
+* 1.7 V when BIAS starts ib during a VCCO ramp). In operation it carries at most 0.22 mA of the
+* 0.6 mA that tb draws, so QH stays on and RH's drop, and with it QH's VCE, does not change
+XRHT ch tb gnd rppd w=1u l=25u
 
 * auxiliary inputs on the bottom pair's own emitters: each carries its stripes' share of the
 * bottom pair's current (2 and 7 of 32 stripes), so the upper bases follow the output current

@@ -19,7 +19,7 @@ RPPD = {
     'RX2': (6, 0.85), 'RX2C': (7, 0.565), 'RY3': (7, 1.29),
     'RB2': (1, 3.6), 'RB3': (1, 3.6), 'RB3D': (1, 60),
     'RLT': (18, 2.58), 'RPT': (20, 16.8), 'RD1': (1, 12.4), 'RD2': (1, 12.2), 'RCF2': (8, 1.27),
-    'RLB': (2, 21.3), 'RINJ': (1, 22.8), 'RCL': (0.5, 26),
+    'RLB': (2, 21.3), 'RINJ': (1, 22.8), 'RCL': (0.5, 26), 'RHT': (1, 25),
 }
 # RLT (36 um in the schematic) is drawn as two 18 um halves in the bottom row
 RSIL = {'RRS': (0.5, 52), 'RY3C': (14, 28)}
@@ -714,6 +714,7 @@ ROW = [
     ('rppd', 'RINJ', ('pg', 'gnd')), ('rppd', 'RX2C', ('t2', 't2x')), ('rsil', 'RY3C', ('t3', 't3y')),
     ('npn', 'QR', ('cr', 'tb', 'er')), ('rppd', 'RRC', ('ib', 'cr')), ('rppd', 'RR', ('er2', 'gnd')),
     ('npn', 'QH', ('ch', 'ib', 'tb')), ('rppd', 'RH', ('t2', 'ch')), ('rppd', 'RPD', ('tb', 'gnd')),
+    ('rppd', 'RHT', ('ch', 'tb')),
     ('nmos', 'MCD', ('kcl', 'kcl', 'ecm')), ('nmos', 'MCL', ('kcl', 'ib', 'gnd')),
     ('rppd', 'RD1', ('vcco', 'n2')), ('rppd', 'RD2', ('n2', 'xd')),
     ('npn', 'QD3', ('xd', 'xd', 'xd2')), ('npn', 'QD2', ('xd2', 'xd2', 'xd1')), ('npn', 'QD1', ('xd1', 'xd1', 'gnd')),
