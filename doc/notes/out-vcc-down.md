@@ -96,4 +96,7 @@ QH keeps VCE = t2 with VCC down (2.77 to 2.92 V in the table). One attempt was m
 A fix for QH needs a release signal that does not pass through QH, for example a second output
 of BIAS that is present only with VCC up.
 
+RHT, a 6.6 kohm rppd from QH's collector to tb, later took QH down to 1.86 to 1.96 V in this case
+(doc/notes/out-helper-vcco-ramp.md), still over the card.
+
 The VCC ramp with VCCO up is a separate case, described in doc/notes/out-vcc-ramp.md.
