@@ -234,13 +234,13 @@ sign-off run named in the README's results table.
      - Built as `make overdrive` (benches/gen_overdrive.py, python/overdrive_report.py): the
        whole driver at maximum control and VCCO 5.25 V with the input EMF that gives 3.0 Vppd at
        the 100 MHz gain, every device's stress against the card's values and the 3.3 V rating.
-     - make overdrive at all five corners on 88f74fd (front end schematic, OUT extracted),
-       doc/overdrive.md; tests/test_overdrive_report.py.
-     - Closed: the outputs reach 2.64 to 2.84 Vppd settled and no device passes its rating. The
-       largest HBT VCE is 1.530 V (BUF's XQ1, ff_hot) and the largest in OUT 1.443 V (XQH).
+     - make overdrive at all five corners (front end schematic, OUT extracted, the commit named
+       in doc/overdrive.md); tests/test_overdrive_report.py.
+     - Closed: the outputs reach 2.65 to 2.85 Vppd settled and no device passes its rating. The
+       largest HBT VCE is 1.529 V (BUF's XQ1, ff_hot) and the largest in OUT 1.426 V (XQ2B).
    * - X1
      - Crossed corners outside the locked ones.
      - medium
      - Four crossings run outside CI: fast and hot with both rails low, slow and cold with both rails high, slow transistors with fast passives, fast transistors with slow passives (benches/blocks/blocks.toml).
      - ``make crossed`` (doc/crossed_corners.md).
-     - Rerun on 88f74fd (make crossed, schematic front end, OUT extracted), with IN's 20 pF bypass, the rail-ramp fixes and OUT's ecm clamp in. Fast and hot with both rails low passes every check. Three crossings miss, each listed in pending and none mended: fast transistors with slow passives (OUT's smallest VCE 0.364 V, its tails copying ib x R through 70 mV of degeneration), slow transistors with fast passives (the driver's swing ends near 2.33 Vppd, so the vce rows print nothing; OUT alone 1.555 V on a settled step), and slow and cold with both rails high (smallest VCE 0.505 V).
+     - Rerun with IN's 20 pF bypass, the rail-ramp fixes and OUT's ecm clamp and helper divider in (make crossed, schematic front end, OUT extracted, the run named in doc/crossed_corners.md). Fast and hot with both rails low passes every check. Three crossings miss, each listed in pending and none mended: fast transistors with slow passives (OUT's smallest VCE 0.363 V, its tails copying ib x R through 70 mV of degeneration), slow transistors with fast passives (the driver's swing ends near 2.33 Vppd, so the vce rows print nothing; OUT alone 1.544 V on a settled step), and slow and cold with both rails high (smallest VCE 0.503 V).

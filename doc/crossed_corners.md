@@ -24,11 +24,11 @@ here, because they take minutes a corner.
 | x_ff_hot_low | bias_out | each block's 100 uA within 5 % | ib_err_max_pct | 0.7066 | at most 5 | met |
 | x_ff_hot_low | bias_out | BIAS sg13_hv VDS and VGD | hv_vds_vgd_max_v | 2.01 | at most 3.3 | met |
 | x_ff_rescap_wcs | bias_out | each block's 100 uA within 5 % | ib_err_max_pct | 0.5985 | at most 5 | met |
-| x_ff_rescap_wcs | bias_out | BIAS sg13_hv VDS and VGD | hv_vds_vgd_max_v | 2.022 | at most 3.3 | met |
+| x_ff_rescap_wcs | bias_out | BIAS sg13_hv VDS and VGD | hv_vds_vgd_max_v | 2.076 | at most 3.3 | met |
 | x_ss_cold_high | bias_out | each block's 100 uA within 5 % | ib_err_max_pct | 0.4946 | at most 5 | met |
-| x_ss_cold_high | bias_out | BIAS sg13_hv VDS and VGD | hv_vds_vgd_max_v | 2.148 | at most 3.3 | met |
+| x_ss_cold_high | bias_out | BIAS sg13_hv VDS and VGD | hv_vds_vgd_max_v | 2.276 | at most 3.3 | met |
 | x_ss_rescap_bcs | bias_out | each block's 100 uA within 5 % | ib_err_max_pct | 0.564 | at most 5 | met |
-| x_ss_rescap_bcs | bias_out | BIAS sg13_hv VDS and VGD | hv_vds_vgd_max_v | 2.095 | at most 3.3 | met |
+| x_ss_rescap_bcs | bias_out | BIAS sg13_hv VDS and VGD | hv_vds_vgd_max_v | 2.171 | at most 3.3 | met |
 | x_ff_hot_low | dcoc_loop | offset loop phase margin, DCOC with a stand-in forward path | pm_deg | 89.91 | at least 60 | met |
 | x_ff_hot_low | dcoc_loop | DCOC sg13_hv VDS and VGD | hv_vds_vgd_max_v | 2.057 | at most 3.3 | met |
 | x_ff_rescap_wcs | dcoc_loop | offset loop phase margin, DCOC with a stand-in forward path | pm_deg | 88.42 | at least 60 | met |
@@ -39,57 +39,57 @@ here, because they take minutes a corner.
 | x_ss_rescap_bcs | dcoc_loop | DCOC sg13_hv VDS and VGD | hv_vds_vgd_max_v | 2.096 | at most 3.3 | met |
 | x_ff_hot_low | fe_ac | IN, VGA, BUF and CM HBTs under the card's 1.6 V with the swing | vce_max_v | 1.237 | at most 1.6 | met |
 | x_ff_rescap_wcs | fe_ac | IN, VGA, BUF and CM HBTs under the card's 1.6 V with the swing | vce_max_v | 1.244 | at most 1.6 | met |
-| x_ss_cold_high | fe_ac | IN, VGA, BUF and CM HBTs under the card's 1.6 V with the swing | vce_max_v | 1.314 | at most 1.6 | met |
-| x_ss_rescap_bcs | fe_ac | IN, VGA, BUF and CM HBTs under the card's 1.6 V with the swing | vce_max_v | 1.362 | at most 1.6 | met |
+| x_ss_cold_high | fe_ac | IN, VGA, BUF and CM HBTs under the card's 1.6 V with the swing | vce_max_v | 1.313 | at most 1.6 | met |
+| x_ss_rescap_bcs | fe_ac | IN, VGA, BUF and CM HBTs under the card's 1.6 V with the swing | vce_max_v | 1.361 | at most 1.6 | met |
 | x_ff_hot_low | fe_cm | common-mode loop phase margin | cm_pm_deg | 89.74 | at least 60 | met |
 | x_ff_rescap_wcs | fe_cm | common-mode loop phase margin | cm_pm_deg | 90.69 | at least 60 | met |
 | x_ss_cold_high | fe_cm | common-mode loop phase margin | cm_pm_deg | 90.51 | at least 60 | met |
 | x_ss_rescap_bcs | fe_cm | common-mode loop phase margin | cm_pm_deg | 89.91 | at least 60 | met |
-| x_ff_hot_low | out_dc | highest VCE of every OUT HBT on a settled 0-3-0 step (VCCO 4.75 to 5.25 V) | hi | 1.456 | at most 1.5 | met |
-| x_ff_hot_low | out_dc | lowest VCE of every OUT HBT on the same step, against the quasi-saturation row | lo | 0.5848 | at least 0.52 | met |
+| x_ff_hot_low | out_dc | highest VCE of every OUT HBT on a settled 0-3-0 step (VCCO 4.75 to 5.25 V) | hi | 1.454 | at most 1.5 | met |
+| x_ff_hot_low | out_dc | lowest VCE of every OUT HBT on the same step, against the quasi-saturation row | lo | 0.5842 | at least 0.52 | met |
 | x_ff_rescap_wcs | out_dc | highest VCE of every OUT HBT on a settled 0-3-0 step (VCCO 4.75 to 5.25 V) | hi | 1.284 | at most 1.5 | met |
-| x_ff_rescap_wcs | out_dc | lowest VCE of every OUT HBT on the same step, against the quasi-saturation row | lo | 0.3754 | at least 0.52 | MISSED |
+| x_ff_rescap_wcs | out_dc | lowest VCE of every OUT HBT on the same step, against the quasi-saturation row | lo | 0.3738 | at least 0.52 | MISSED |
 | x_ss_cold_high | out_dc | highest VCE of every OUT HBT on a settled 0-3-0 step (VCCO 4.75 to 5.25 V) | hi | 1.328 | at most 1.5 | met |
-| x_ss_cold_high | out_dc | lowest VCE of every OUT HBT on the same step, against the quasi-saturation row | lo | 0.5025 | at least 0.52 | MISSED |
-| x_ss_rescap_bcs | out_dc | highest VCE of every OUT HBT on a settled 0-3-0 step (VCCO 4.75 to 5.25 V) | hi | 1.555 | at most 1.5 | MISSED |
-| x_ss_rescap_bcs | out_dc | lowest VCE of every OUT HBT on the same step, against the quasi-saturation row | lo | 0.6183 | at least 0.52 | met |
+| x_ss_cold_high | out_dc | lowest VCE of every OUT HBT on the same step, against the quasi-saturation row | lo | 0.5011 | at least 0.52 | MISSED |
+| x_ss_rescap_bcs | out_dc | highest VCE of every OUT HBT on a settled 0-3-0 step (VCCO 4.75 to 5.25 V) | hi | 1.544 | at most 1.5 | MISSED |
+| x_ss_rescap_bcs | out_dc | lowest VCE of every OUT HBT on the same step, against the quasi-saturation row | lo | 0.6187 | at least 0.52 | met |
 
 ## Whole-driver rows
 
 | corner | bench | row | verdict | detail |
 |---|---|---|---|---|
-| x_ff_hot_low | ac | gain_1g | met on the schematic | 20.88716 dB (at least 18) at x_ff_hot_low |
-| x_ff_hot_low | ac | bw_3db | met on the schematic | 27.2978 GHz (at least 16) at x_ff_hot_low |
-| x_ff_rescap_wcs | ac | gain_1g | met on the schematic | 25.40243 dB (at least 18) at x_ff_rescap_wcs |
-| x_ff_rescap_wcs | ac | bw_3db | met on the schematic | 24.3111 GHz (at least 16) at x_ff_rescap_wcs |
-| x_ss_cold_high | ac | gain_1g | met on the schematic | 22.84227 dB (at least 18) at x_ss_cold_high |
-| x_ss_cold_high | ac | bw_3db | met on the schematic | 17.4872 GHz (at least 16) at x_ss_cold_high |
-| x_ss_rescap_bcs | ac | gain_1g | met on the schematic | 19.25486 dB (at least 18) at x_ss_rescap_bcs |
-| x_ss_rescap_bcs | ac | bw_3db | met on the schematic | 19.6015 GHz (at least 16) at x_ss_rescap_bcs |
-| x_ff_hot_low | loop | loop_pm | met on the schematic | 87.9623 deg (at least 60) at x_ff_hot_low |
-| x_ff_hot_low | loop | cm_pm | met on the schematic | 89.9284 deg (at least 60) at x_ff_hot_low |
-| x_ff_rescap_wcs | loop | loop_pm | met on the schematic | 81.4276 deg (at least 60) at x_ff_rescap_wcs |
-| x_ff_rescap_wcs | loop | cm_pm | met on the schematic | 91.0268 deg (at least 60) at x_ff_rescap_wcs |
-| x_ss_cold_high | loop | loop_pm | met on the schematic | 84.0266 deg (at least 60) at x_ss_cold_high |
-| x_ss_cold_high | loop | cm_pm | met on the schematic | 90.6931 deg (at least 60) at x_ss_cold_high |
-| x_ss_rescap_bcs | loop | loop_pm | met on the schematic | 88.2888 deg (at least 60) at x_ss_rescap_bcs |
-| x_ss_rescap_bcs | loop | cm_pm | met on the schematic | 90.0531 deg (at least 60) at x_ss_rescap_bcs |
-| x_ff_hot_low | s11 | s11 | met on the schematic | -17.49474 dB (at most -10) at x_ff_hot_low |
-| x_ff_rescap_wcs | s11 | s11 | met on the schematic | -16.60574 dB (at most -10) at x_ff_rescap_wcs |
-| x_ss_cold_high | s11 | s11 | met on the schematic | -16.23176 dB (at most -10) at x_ss_cold_high |
-| x_ss_rescap_bcs | s11 | s11 | met on the schematic | -17.1705 dB (at most -10) at x_ss_rescap_bcs |
-| x_ff_hot_low | vce | vce_peak | met on the schematic | 1.47534 V (at most 1.5) at x_ff_hot_low vcco=5.25 |
-| x_ff_hot_low | vce | vce_other | met on the schematic | 1.35525 V (at most 1.6) at x_ff_hot_low vcco=5.25 |
-| x_ff_hot_low | vce | hv_vds | met on the schematic | 2.41868 V (at most 3.3) at x_ff_hot_low vcco=5.25 |
-| x_ff_hot_low | vce | vce_min_out | met on the schematic | 0.564668 V (at least 0.52) at x_ff_hot_low vcco=4.75 |
-| x_ff_rescap_wcs | vce | vce_peak | met on the schematic | 1.27969 V (at most 1.5) at x_ff_rescap_wcs vcco=5.25 |
-| x_ff_rescap_wcs | vce | vce_other | met on the schematic | 1.56174 V (at most 1.6) at x_ff_rescap_wcs vcco=5.25 |
-| x_ff_rescap_wcs | vce | hv_vds | met on the schematic | 2.60397 V (at most 3.3) at x_ff_rescap_wcs vcco=5.25 |
-| x_ff_rescap_wcs | vce | vce_min_out | missed on the schematic | 0.363817 V (at least 0.52) at x_ff_rescap_wcs vcco=4.75 |
-| x_ss_cold_high | vce | vce_peak | met on the schematic | 1.31882 V (at most 1.5) at x_ss_cold_high vcco=5.25 |
-| x_ss_cold_high | vce | vce_other | met on the schematic | 1.42829 V (at most 1.6) at x_ss_cold_high vcco=5.25 |
-| x_ss_cold_high | vce | hv_vds | met on the schematic | 2.73443 V (at most 3.3) at x_ss_cold_high vcco=5.25 |
-| x_ss_cold_high | vce | vce_min_out | missed on the schematic | 0.504621 V (at least 0.52) at x_ss_cold_high vcco=4.75 |
+| x_ff_hot_low | ac | gain_1g | met on the schematic | 20.89634 dB (at least 18) at x_ff_hot_low |
+| x_ff_hot_low | ac | bw_3db | met on the schematic | 27.3099 GHz (at least 16) at x_ff_hot_low |
+| x_ff_rescap_wcs | ac | gain_1g | met on the schematic | 25.40504 dB (at least 18) at x_ff_rescap_wcs |
+| x_ff_rescap_wcs | ac | bw_3db | met on the schematic | 24.3112 GHz (at least 16) at x_ff_rescap_wcs |
+| x_ss_cold_high | ac | gain_1g | met on the schematic | 22.84909 dB (at least 18) at x_ss_cold_high |
+| x_ss_cold_high | ac | bw_3db | met on the schematic | 17.4888 GHz (at least 16) at x_ss_cold_high |
+| x_ss_rescap_bcs | ac | gain_1g | met on the schematic | 19.27374 dB (at least 18) at x_ss_rescap_bcs |
+| x_ss_rescap_bcs | ac | bw_3db | met on the schematic | 19.6165 GHz (at least 16) at x_ss_rescap_bcs |
+| x_ff_hot_low | loop | loop_pm | met on the schematic | 87.9155 deg (at least 60) at x_ff_hot_low |
+| x_ff_hot_low | loop | cm_pm | met on the schematic | 89.9294 deg (at least 60) at x_ff_hot_low |
+| x_ff_rescap_wcs | loop | loop_pm | met on the schematic | 81.3782 deg (at least 60) at x_ff_rescap_wcs |
+| x_ff_rescap_wcs | loop | cm_pm | met on the schematic | 91.0406 deg (at least 60) at x_ff_rescap_wcs |
+| x_ss_cold_high | loop | loop_pm | met on the schematic | 83.979 deg (at least 60) at x_ss_cold_high |
+| x_ss_cold_high | loop | cm_pm | met on the schematic | 90.6987 deg (at least 60) at x_ss_cold_high |
+| x_ss_rescap_bcs | loop | loop_pm | met on the schematic | 88.2305 deg (at least 60) at x_ss_rescap_bcs |
+| x_ss_rescap_bcs | loop | cm_pm | met on the schematic | 90.0538 deg (at least 60) at x_ss_rescap_bcs |
+| x_ff_hot_low | s11 | s11 | met on the schematic | -17.49472 dB (at most -10) at x_ff_hot_low |
+| x_ff_rescap_wcs | s11 | s11 | met on the schematic | -16.60572 dB (at most -10) at x_ff_rescap_wcs |
+| x_ss_cold_high | s11 | s11 | met on the schematic | -16.23173 dB (at most -10) at x_ss_cold_high |
+| x_ss_rescap_bcs | s11 | s11 | met on the schematic | -17.17045 dB (at most -10) at x_ss_rescap_bcs |
+| x_ff_hot_low | vce | vce_peak | met on the schematic | 1.47415 V (at most 1.5) at x_ff_hot_low vcco=5.25 |
+| x_ff_hot_low | vce | vce_other | met on the schematic | 1.3546 V (at most 1.6) at x_ff_hot_low vcco=5.25 |
+| x_ff_hot_low | vce | hv_vds | met on the schematic | 2.4187 V (at most 3.3) at x_ff_hot_low vcco=5.25 |
+| x_ff_hot_low | vce | vce_min_out | met on the schematic | 0.563069 V (at least 0.52) at x_ff_hot_low vcco=4.75 |
+| x_ff_rescap_wcs | vce | vce_peak | met on the schematic | 1.27181 V (at most 1.5) at x_ff_rescap_wcs vcco=5.25 |
+| x_ff_rescap_wcs | vce | vce_other | met on the schematic | 1.56395 V (at most 1.6) at x_ff_rescap_wcs vcco=5.25 |
+| x_ff_rescap_wcs | vce | hv_vds | met on the schematic | 2.60395 V (at most 3.3) at x_ff_rescap_wcs vcco=5.25 |
+| x_ff_rescap_wcs | vce | vce_min_out | missed on the schematic | 0.363101 V (at least 0.52) at x_ff_rescap_wcs vcco=4.75 |
+| x_ss_cold_high | vce | vce_peak | met on the schematic | 1.31947 V (at most 1.5) at x_ss_cold_high vcco=5.25 |
+| x_ss_cold_high | vce | vce_other | met on the schematic | 1.42826 V (at most 1.6) at x_ss_cold_high vcco=5.25 |
+| x_ss_cold_high | vce | hv_vds | met on the schematic | 2.73436 V (at most 3.3) at x_ss_cold_high vcco=5.25 |
+| x_ss_cold_high | vce | vce_min_out | missed on the schematic | 0.503414 V (at least 0.52) at x_ss_cold_high vcco=4.75 |
 | x_ss_rescap_bcs | vce | vce_peak | not measured | 1 of 1 runs gave no value: at x_ss_rescap_bcs vcco=5.25, the post of bench vce exited with 1: houmz_meas vce: /work/main/build/crossed/vce.x_ss_rescap_bcs/spec/vce/x_ss_rescap_bcs_vcco_5.25/vce_out_lo.txt: No such file or directory; no figure; see build/crossed/vce.x_ss_rescap_bcs/spec/vce/x_ss_rescap_bcs_vcco_5.25/post.log |
 | x_ss_rescap_bcs | vce | vce_other | not measured | 1 of 1 runs gave no value: at x_ss_rescap_bcs vcco=5.25, the post of bench vce exited with 1: houmz_meas vce: /work/main/build/crossed/vce.x_ss_rescap_bcs/spec/vce/x_ss_rescap_bcs_vcco_5.25/vce_out_lo.txt: No such file or directory; no figure; see build/crossed/vce.x_ss_rescap_bcs/spec/vce/x_ss_rescap_bcs_vcco_5.25/post.log |
 | x_ss_rescap_bcs | vce | hv_vds | not measured | 1 of 1 runs gave no value: at x_ss_rescap_bcs vcco=5.25, the post of bench vce exited with 1: houmz_meas vce: /work/main/build/crossed/vce.x_ss_rescap_bcs/spec/vce/x_ss_rescap_bcs_vcco_5.25/vce_out_lo.txt: No such file or directory; no figure; see build/crossed/vce.x_ss_rescap_bcs/spec/vce/x_ss_rescap_bcs_vcco_5.25/post.log |
@@ -97,11 +97,11 @@ here, because they take minutes a corner.
 
 ## Failures
 
-- out_dc at x_ff_rescap_wcs: lowest VCE of every OUT HBT on the same step, against the quasi-saturation row (lo 0.3754, at least 0.52)
-- out_dc at x_ss_cold_high: lowest VCE of every OUT HBT on the same step, against the quasi-saturation row (lo 0.5025, at least 0.52)
-- out_dc at x_ss_rescap_bcs: highest VCE of every OUT HBT on a settled 0-3-0 step (VCCO 4.75 to 5.25 V) (hi 1.555, at most 1.5)
-- vce at x_ff_rescap_wcs: row vce_min_out missed on the schematic: 0.363817 V (at least 0.52) at x_ff_rescap_wcs vcco=4.75
-- vce at x_ss_cold_high: row vce_min_out missed on the schematic: 0.504621 V (at least 0.52) at x_ss_cold_high vcco=4.75
+- out_dc at x_ff_rescap_wcs: lowest VCE of every OUT HBT on the same step, against the quasi-saturation row (lo 0.3738, at least 0.52)
+- out_dc at x_ss_cold_high: lowest VCE of every OUT HBT on the same step, against the quasi-saturation row (lo 0.5011, at least 0.52)
+- out_dc at x_ss_rescap_bcs: highest VCE of every OUT HBT on a settled 0-3-0 step (VCCO 4.75 to 5.25 V) (hi 1.544, at most 1.5)
+- vce at x_ff_rescap_wcs: row vce_min_out missed on the schematic: 0.363101 V (at least 0.52) at x_ff_rescap_wcs vcco=4.75
+- vce at x_ss_cold_high: row vce_min_out missed on the schematic: 0.503414 V (at least 0.52) at x_ss_cold_high vcco=4.75
 - vce at x_ss_rescap_bcs: row vce_peak not measured: 1 of 1 runs gave no value: at x_ss_rescap_bcs vcco=5.25, the post of bench vce exited with 1: houmz_meas vce: /work/main/build/crossed/vce.x_ss_rescap_bcs/spec/vce/x_ss_rescap_bcs_vcco_5.25/vce_out_lo.txt: No such file or directory; no figure; see build/crossed/vce.x_ss_rescap_bcs/spec/vce/x_ss_rescap_bcs_vcco_5.25/post.log
 - vce at x_ss_rescap_bcs: row vce_other not measured: 1 of 1 runs gave no value: at x_ss_rescap_bcs vcco=5.25, the post of bench vce exited with 1: houmz_meas vce: /work/main/build/crossed/vce.x_ss_rescap_bcs/spec/vce/x_ss_rescap_bcs_vcco_5.25/vce_out_lo.txt: No such file or directory; no figure; see build/crossed/vce.x_ss_rescap_bcs/spec/vce/x_ss_rescap_bcs_vcco_5.25/post.log
 - vce at x_ss_rescap_bcs: row hv_vds not measured: 1 of 1 runs gave no value: at x_ss_rescap_bcs vcco=5.25, the post of bench vce exited with 1: houmz_meas vce: /work/main/build/crossed/vce.x_ss_rescap_bcs/spec/vce/x_ss_rescap_bcs_vcco_5.25/vce_out_lo.txt: No such file or directory; no figure; see build/crossed/vce.x_ss_rescap_bcs/spec/vce/x_ss_rescap_bcs_vcco_5.25/post.log
