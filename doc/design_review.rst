@@ -104,7 +104,9 @@ sign-off run named in the README's results table.
        that its bias turns off (XRCL, XMCD, XMCL), with pull-downs on the middle collectors.
      - make rail-ramp (doc/rail_ramp.md).
      - With VCC at 0 V and VCCO up, OUT's stack stays under 1.6 V (1.44 V the highest, tt);
-       the tail helper XQH still holds 2.92 V and is listed in pending (rail_ramp_ratings).
+       the tail helper XQH, now on a divider (RHT), holds 1.86 to 1.97 V and is listed in
+       pending (rail_ramp_ratings). The record recommends VCC before VCCO, where only the VGA
+       pair passes the card (1.654 V).
    * - S3
      - VGA saturates at ff_hot at reduced gain.
      - high
