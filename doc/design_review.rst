@@ -207,7 +207,7 @@ sign-off run named in the README's results table.
        side, which moves the step of op's load out of the PAM4 spectrum; the inner levels no
        longer follow the pattern's recent symbols (doc/notes/rlm-ff-hot.md, three attempts).
      - pam4 at ff_hot; tests/test_houmz_meas.py (test_figures_carried_to_the_target).
-     - Closed: rlm 0.9303 at ff_hot at exactly 2.0 Vppd on 70ff1f5 (pam4, signoff sim, front end schematic, OUT extracted), from 0.91995 in the sign-off run of 2be6025.
+     - Closed: rlm 0.9303 at ff_hot at exactly 2.0 Vppd on 70ff1f5 (pam4, signoff sim, front end schematic, OUT extracted), from 0.91995 in the sign-off run of 2be6025; 0.9277 at ff_hot, the lowest corner, in the sign-off run of 3af377a with the later front-end and OUT changes.
    * - D2
      - The vce bench probed only VDS and VGD of the sg13_hv devices, although the plan has it
        report the card's safe-area values and the gate against the VCC rail. DCOC's XMN1 gate

@@ -40,33 +40,33 @@ driver's sign-off ends `SIGNOFF OPEN`, and every row or part that is not met or 
 stands in [signoff/pending](signoff/pending) with its reason.
 
 <!-- results:begin -->
-Figures from `signoff run signoff/houmz.toml and signoff/houmz_out.toml in .ci/run, clean clone of 28b6b3c, 2026-12-20: SIGNOFF OPEN and SIGNOFF PASS`; source: the netlist named in each row.
+Figures from `signoff run signoff/houmz.toml and signoff/houmz_out.toml in .ci/run, clean clone of 3af377a, 2026-12-20: SIGNOFF OPEN and SIGNOFF PASS`; source: the netlist named in each row.
 
 | row | figure | limit | worst value | where | met | source |
 |---|---|---|---|---|---|---|
-| gain_1g | ac.gain_1g_db | at least 18 dB | 19.97 dB | ss_hot | yes | schematic, OUT extracted |
-| bw_3db | ac.bw_3db_ghz | at least 16 GHz | 19.26 GHz | ss_hot | yes | schematic, OUT extracted |
-| swing_p1db | p1db.swing_p1db_vppd | at least 2.4 Vppd | 2.851 Vppd | ff_hot | yes | schematic, OUT extracted |
-| vce_peak | vce.vce_peak_v | at most 1.5 V | 1.443 V | ff_hot vcco=5.25 | yes | schematic, OUT extracted |
-| rlm | pam4.rlm | at least 0.92 | 0.9199  | ff_hot | no | schematic, OUT extracted |
-| s11 | s11.s11_max_db | at most -10 dB | -16.41 dB | ss_hot | yes | schematic, OUT extracted |
-| loop_pm | loop.pm_deg | at least 60 deg | 84.65 deg | ss_cold | yes | schematic, OUT extracted |
-| cm_pm | loop.cm_pm_deg | at least 60 deg | 89.69 deg | ff_hot | yes | schematic, OUT extracted |
-| power | power.total_mw | at most 900 mW | 680.2 mW | tt | yes | schematic, OUT extracted |
-| main_tt | pam4.eye_ratio | at least 0.5 | 0.9064  | tt | yes | schematic, OUT extracted |
-| main_all | pam4.eye_ratio | at least 0.5 | 0.864  | ff_hot | yes | schematic, OUT extracted |
-| main_mc | pam4.eye_ratio | at least 0.5 | 0.8985  | tt sample 3 | yes | schematic, OUT extracted |
-| model_gain | model.gain_err_db | at most 0.7 dB | 0.05852 dB | ff_hot | yes | model against schematic, OUT extracted |
-| offset (stretch) | offset.vos_out_mv | at most 15 mV | 7.618 mV | tt sample 20 | yes | schematic, OUT extracted |
-| rlm_prbs15 (stretch) | model.rlm_prbs15 | at least 0.95 | 0.9058  | ff_hot | no | model |
-| vce_other | vce.vce_other_v | at most 1.6 V | 1.536 V | ss_cold vcco=5.25 | yes | schematic, OUT extracted |
-| hv_vds | vce.hv_vds_max_v | at most 3.3 V | 2.392 V | ff_hot vcco=5.25 | yes | schematic, OUT extracted |
-| main_lo | pam4_lo.eye_ratio | at least 0.5 | 0.7899  | ss_hot | yes | schematic, OUT extracted |
-| rlm_lo | pam4_lo.rlm | at least 0.92 | 0.9341  | ff_hot | yes | schematic, OUT extracted |
-| vce_min_out | vce.vce_min_out_v | at least 0.52 V | 0.5368 V | ss_hot vcco=4.75 | yes | schematic, OUT extracted |
-| overshoot | pam4.overshoot_pct | at most 15 % | 7.358 % | ss_hot | yes | schematic, OUT extracted |
-| overshoot_lo | pam4_lo.overshoot_pct | at most 15 % | 6.65 % | ss_hot | yes | schematic, OUT extracted |
-| out_gain_1g | out_gain.gain_1g_db | at least 11.5 dB | 11.99 dB | ss_hot | yes | OUT extracted |
+| gain_1g | ac.gain_1g_db | at least 18 dB | 20.61 dB | ss_hot | yes | schematic, OUT extracted |
+| bw_3db | ac.bw_3db_ghz | at least 16 GHz | 17.02 GHz | ss_hot | yes | schematic, OUT extracted |
+| swing_p1db | p1db.swing_p1db_vppd | at least 2.4 Vppd | 2.891 Vppd | ff_hot | yes | schematic, OUT extracted |
+| vce_peak | vce.vce_peak_v | at most 1.5 V | 1.421 V | ff_hot vcco=5.25 | yes | schematic, OUT extracted |
+| rlm | pam4.rlm | at least 0.92 | 0.9277  | ff_hot | yes | schematic, OUT extracted |
+| s11 | s11.s11_max_db | at most -10 dB | -15.94 dB | ss_hot | yes | schematic, OUT extracted |
+| loop_pm | loop.pm_deg | at least 60 deg | 84.02 deg | ss_cold | yes | schematic, OUT extracted |
+| cm_pm | loop.cm_pm_deg | at least 60 deg | 89.67 deg | ff_hot | yes | schematic, OUT extracted |
+| power | power.total_mw | at most 900 mW | 683.6 mW | tt | yes | schematic, OUT extracted |
+| main_tt | pam4.eye_ratio | at least 0.5 | 0.9195  | tt | yes | schematic, OUT extracted |
+| main_all | pam4.eye_ratio | at least 0.5 | 0.8461  | ss_cold | yes | schematic, OUT extracted |
+| main_mc | pam4.eye_ratio | at least 0.5 | 0.9122  | tt sample 1 | yes | schematic, OUT extracted |
+| model_gain | model.gain_err_db | at most 0.7 dB | 0.05716 dB | ff_hot | yes | model against schematic, OUT extracted |
+| offset (stretch) | offset.vos_out_mv | at most 15 mV | 11.51 mV | tt sample 20 | yes | schematic, OUT extracted |
+| rlm_prbs15 (stretch) | model.rlm_prbs15 | at least 0.95 | 0.908  | ff_hot | no | model |
+| vce_other | vce.vce_other_v | at most 1.6 V | 1.532 V | ss_cold vcco=5.25 | yes | schematic, OUT extracted |
+| hv_vds | vce.hv_vds_max_v | at most 3.3 V | 2.72 V | ff_cold vcco=5.25 | yes | schematic, OUT extracted |
+| main_lo | pam4_lo.eye_ratio | at least 0.5 | 0.6858  | ss_hot | yes | schematic, OUT extracted |
+| rlm_lo | pam4_lo.rlm | at least 0.92 | 0.9334  | ff_hot | yes | schematic, OUT extracted |
+| vce_min_out | vce.vce_min_out_v | at least 0.52 V | 0.5415 V | ss_cold vcco=4.75 | yes | schematic, OUT extracted |
+| overshoot | pam4.overshoot_pct | at most 15 % | 6.292 % | ss_hot | yes | schematic, OUT extracted |
+| overshoot_lo | pam4_lo.overshoot_pct | at most 15 % | 9.876 % | ss_hot | yes | schematic, OUT extracted |
+| out_gain_1g | out_gain.gain_1g_db | at least 11.5 dB | 12 dB | ss_hot | yes | OUT extracted |
 <!-- results:end -->
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from the same run by
@@ -99,23 +99,23 @@ signoff before it runs `make test`; it prints signoff/pending before and after.
 ## CI cost
 
 <!-- citime:begin -->
-The whole of .ci/run took 1380 s on 8 cores (run of 28b6b3c on a clean clone, 2026-12-20), with
+The whole of .ci/run took 1770 s on 8 cores (run of 3af377a on a clean clone, 2026-12-20), with
 the model bench and both planted faults of the driver included. Each deck bench's runs and
 summed minutes in the driver's run (one ngspice thread a run, python/bench_times.py; the model
 bench is a command and is not in this list):
 
 ```
 bench      runs  minutes  longest run
-ac            5      0.2  ss_hot 4 s
-loop          5      1.0  ss_hot 19 s
-offset       30      0.8  tt_sample_25 2 s
-p1db          5     29.0  ss_hot 398 s
-pam4         10     47.5  ff_hot 373 s
-pam4_lo       5     20.0  ff_hot 303 s
-power         1      0.9  tt 55 s
-s11           5      0.4  ss_hot 7 s
-vce          10     16.8  ff_hot_vcco_5.25 201 s
-all          76    116.5
+ac            5      0.4  ss_hot 6 s
+loop          5      1.0  ss_hot 17 s
+offset       30      0.7  tt_sample_17 2 s
+p1db          5     41.2  ff_hot 572 s
+pam4         10     45.8  ff_hot 451 s
+pam4_lo       5     24.8  ff_hot 378 s
+power         1      0.9  tt 54 s
+s11           5      0.3  ff_hot 6 s
+vce          10     19.3  ff_hot_vcco_5.25 209 s
+all          76    134.3
 ```
 <!-- citime:end -->
 
