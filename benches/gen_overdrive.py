@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """overdrive bench generator"""
-import argparse
 import os
 import sys
 
@@ -72,18 +71,7 @@ echo "overdrive done"
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--check", action="store_true")
-    text = deck_text()
-    if parser.parse_args().check:
-        if not os.path.exists(DECK) or open(DECK).read() != text:
-            print("benches/overdrive.sp is stale: run python3 benches/gen_overdrive.py")
-            return 1
-        return 0
-    with open(DECK, "w") as f:
-        f.write(text)
-    print(f"gen_overdrive: wrote {os.path.relpath(DECK, ROOT)}")
-    return 0
+    return gen_rails.gen_vce.write_decks({DECK: deck_text()}, "gen_overdrive", __doc__.split("\n")[0])
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """rail-ramp and junction-temperature bench generator"""
-import argparse
 import os
 import sys
 
@@ -248,19 +247,8 @@ destroy all
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--check", action="store_true")
     decks = {RAMP_DECK: ramp_deck(), JUNCTION_DECK: junction_deck()}
-    if parser.parse_args().check:
-        stale = [p for p, text in decks.items() if not os.path.exists(p) or open(p).read() != text]
-        for path in stale:
-            print(f"{os.path.relpath(path, ROOT)} is stale: run python3 benches/gen_rails.py")
-        return 1 if stale else 0
-    for path, text in decks.items():
-        with open(path, "w") as f:
-            f.write(text)
-        print(f"gen_rails: wrote {os.path.relpath(path, ROOT)}")
-    return 0
+    return gen_vce.write_decks(decks, "gen_rails", __doc__.split("\n")[0])
 
 
 if __name__ == "__main__":

@@ -153,18 +153,24 @@ set vcc_op = "$&vcc_op"
 """
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+def write_decks(decks, generator, description):
+    """Write each deck, or with --check report the ones that differ from what would be written."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--check", action="store_true")
-    text = deck_text()
     if parser.parse_args().check:
-        if not os.path.exists(DECK) or open(DECK).read() != text:
-            print("benches/vce.sp is stale: run python3 benches/gen_vce.py")
-            return 1
-        return 0
-    with open(DECK, "w") as f:
-        f.write(text)
+        stale = [p for p, text in decks.items() if not os.path.exists(p) or open(p).read() != text]
+        for path in stale:
+            print(f"{os.path.relpath(path, ROOT)} is stale: run python3 benches/{generator}.py")
+        return 1 if stale else 0
+    for path, text in decks.items():
+        with open(path, "w") as f:
+            f.write(text)
+        print(f"{generator}: wrote {os.path.relpath(path, ROOT)}")
     return 0
+
+
+def main():
+    return write_decks({DECK: deck_text()}, "gen_vce", __doc__.split("\n")[0])
 
 
 if __name__ == "__main__":

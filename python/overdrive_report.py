@@ -26,6 +26,7 @@ DRIVE = ("gain_100m", "emf_vppd")
 SWING = ("settled_vppd", "peak_vppd", "start_v")
 LINE = re.compile(r"^overdrive (\S+) (\S+) (\S+)\s*$")
 ABORTED = rail_ramp_report.ABORTED
+fmt = rail_ramp_report.cell
 
 
 class RunError(Exception):
@@ -113,13 +114,6 @@ def failures(results, devices):
                 if value > rating:
                     found.append((path, block, quantity, value, corner, rating))
     return found
-
-
-def fmt(value, limit, digits=3):
-    if value is None:
-        return "not run"
-    text = f"{value:.{digits}f}"
-    return f"**{text}**" if limit is not None and value > limit else text
 
 
 def report(results, errors, devices):
