@@ -14,7 +14,7 @@ XBIAS iref ib_in ib_vga ib_buf ib_out ib_cm ib_dcoc vcco vcc gnd houmz_bias
 * VGA load coils, 90 pH: the VGA's switched emitter capacitor does most of the peaking, because
 * its zero moves down with the triode MOS's resistance at the slow corners, where a coil's moves
 * up. 50 pH left bw_3db at 16.0 GHz at ss_hot once IN's bypass had lifted the 1 GHz gain; 90 pH
-* gives 17.1 GHz there for 0.004 of rlm at ff_hot
+* gives 17.0 GHz there for 0.004 of rlm at ff_hot
 XL1P vga_lp vcc houmz_coil l=0.09n
 XL1N vga_ln vcc houmz_coil l=0.09n
 

@@ -75,7 +75,7 @@ XRC4 e2 c4 gnd rppd w=10u l=0.85u
 
 * collector sinks
 * npn cascode: keeps the sink's VCE at the pair's and hides the NMOS drain. Nx=8 (1.75 K/mW):
-* 12 mW at ff_hot's outer level (9.2 mA) took Nx=5 to 127.5 C and takes Nx=8 to 115.7 C;
+* 12 mW at ff_hot's outer level (9.2 mA) took Nx=5 to 127.5 C and takes Nx=8 to 115.5 C;
 * Nx=10 (111.7 C) cost 0.4 GHz more of bw_3db at ss_hot, where IN's bypass left little
 XQ5 op ncas k1 gnd npn13G2 Nx=8
 XQ6 on ncas k2 gnd npn13G2 Nx=8

@@ -69,7 +69,10 @@ vce rows run again, and it is not in the design.
 
 IN's bypass and the VGA's Nx=10 collector-sink cascodes together left bw_3db at 16.03 GHz at
 ss_hot (ac, signoff sim, front end schematic, OUT extracted). The cascodes went back to Nx=8
-(115.5 C at ff_hot) and the VGA's load coils from 50 to 90 pH, which gives 17.05 GHz there. On
-88f74fd, with the front end's rail-ramp fixes and OUT's ecm clamp merged as well, pam4 at ff_hot
+(115.5 C at ff_hot) and the VGA's load coils from 50 to 90 pH, which gives 17.05 GHz there (ac,
+signoff sim on 0829fe7, front end schematic, OUT extracted). On 88f74fd, with the front end's rail-ramp fixes and OUT's ecm clamp merged as well, pam4 at ff_hot
 reads rlm 0.9271 and eye_ratio 0.868, pam4 at ss_hot rlm 0.957, pam4_lo at ff_hot rlm 0.933
 (signoff sim, nominal sample, front end schematic, OUT extracted).
+
+The sign-off run of 3af377a (.ci/run, front end schematic, OUT extracted) reads rlm 0.9277 at
+ff_hot, the lowest of the five corners, and bw_3db 17.02 GHz at ss_hot.

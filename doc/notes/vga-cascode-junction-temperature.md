@@ -22,9 +22,11 @@ devices is not modelled.
 
 Nx=8 is in the design since IN's level-shift bypass went to 20 pF (doc/notes/rlm-ff-hot.md):
 that change and Nx=10 together left bw_3db at 16.03 GHz at ss_hot. With Nx=8 and the VGA's load
-coils at 90 pH, ac at ss_hot reads 17.05 GHz and pam4 at ff_hot rlm 0.9276 (scratch copy before
-the front end's rail-ramp fixes; signoff sim, front end schematic, OUT extracted), and pam4 and
-pam4_lo at ff_cold read overshoot 4.4 % and 3.1 %.
+coils at 90 pH, a scratch copy of the cells before the front end's rail-ramp fixes reads bw_3db
+17.13 GHz at ss_hot, rlm 0.9276 at ff_hot, and overshoot 4.4 % (pam4) and 3.1 % (pam4_lo) at
+ff_cold; with those fixes merged (0829fe7) ac at ss_hot reads 17.05 GHz. Every run is signoff
+sim with the front end schematic and OUT extracted. The sign-off run of 3af377a reads 17.02 GHz
+and a junction of 115.5 C (make junction-temp).
 
 ## Figures before and after
 
