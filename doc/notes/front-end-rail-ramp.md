@@ -177,6 +177,10 @@ not a new state of the circuit. Each of these variants stopped in at least one o
 new VGA with the old BUF. The VCC-first order does not pass through that edge. Its cases and
 every other case ran at all three corners.
 
+With OUT's helper divider (RHT, doc/notes/out-helper-vcco-ramp.md) merged as well, both cases run
+through at ff_hot: make rail-ramp at tt, ff_hot and ss_cold on 73ba4d2 (doc/rail_ramp.md)
+lists no stopped case.
+
 ## Operating rows after the reference diodes and the switch cascode
 
 Each row below was run once with `signoff sim signoff/houmz.toml BENCH --corner C --samples 0`
