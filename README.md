@@ -100,7 +100,10 @@ signoff before it runs `make test`; it prints signoff/pending before and after.
 
 <!-- citime:begin -->
 The whole of .ci/run took 1770 s on 8 cores (run of 3af377a on a clean clone, 2026-12-20), with
-the model bench and both planted faults of the driver included. Each deck bench's runs and
+the model bench and both planted faults of the driver included. The last run, of f6ec9cb (the
+same netlists and benches; only scripts and comments changed), took 2062 s, over the 30-minute
+aim: it made the same 76 runs, each about 20 % slower (power's single run 54 s against 75 s), so
+the machine was slower, not the work larger. The table below is the run of 3af377a. Each deck bench's runs and
 summed minutes in the driver's run (one ngspice thread a run, python/bench_times.py; the model
 bench is a command and is not in this list):
 
