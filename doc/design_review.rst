@@ -2,7 +2,7 @@ HOUMZ design review
 ===================
 
 Each line is a fault found in the plan (DR1 to DR10), in the second review of the plan (S1 to
-S3), in the review of the first landing (R1 to R9), in the work since (P1, P2), in the design review of the finished driver (D1 to D4, F1 to F6), in the review of the output stage's new levels (N1 to N5), in the crossed-corner runs (X1), or in the planted faults (T1), with its
+S3), in the review of the first landing (R1 to R9), in the work since (P1, P2), in the design review of the finished driver (D1 to D4, F1 to F6), in the review of the output stage's new levels (N1 to N5), in the crossed-corner runs (X1), in the planted faults (T1), or in the documents' conditions (C1), with its
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Severity: *high* means a row or a device rating fails on a correct bench, *medium* means a
 figure is measured or judged wrongly, *low* means cost or readability. Figures name their run
@@ -389,3 +389,10 @@ sign-off run named in the README's results table.
      - [[fault]] dcoc_polarity, row loop_pm, in signoff/houmz.toml.
      - Caught in the CI run of fcb4c1c (loop_pm fails at every corner under the patch); aux_swap
        stays a listed miss (its copy stops in ngspice at every corner).
+   * - C1
+     - Documents omitted conditions: the offset loop at low VCC, high VCCO; the offset row's case; the
+       rail-ramp record's bias and ramps; 50 fF pads.
+     - medium
+     - Each stated.
+     - tests/test_datasheet.py
+     - Stated; no new run.

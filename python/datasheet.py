@@ -24,6 +24,20 @@ KEY_ROWS = ["gain_1g", "bw_3db", "swing_p1db", "rlm", "rlm_lo", "main_tt", "main
             "hv_vds", "vce_min_out", "model_gain", "rlm_prbs15"]
 SOURCE = {"houmz": "schematic, OUT extracted", "houmz_out": "extracted layout"}
 MODEL_ROWS = {"model_gain": "model against schematic (OUT extracted)", "rlm_prbs15": "model"}
+# conditions that narrow a row to fewer cases than the table's heading gives
+ROW_CONDITIONS = {
+    "offset": ". Typical corner and maximum gain control only. The row fails at the hot corners at the lowest "
+              "gain control, and with VCC low and VCCO high (see the offset loop under operating conditions)"}
+# the offset loop with VCC at its low end and VCCO at its high end (make crossed, doc/crossed_corners.md)
+OFFSET_LOOP_CONDITION = (
+    "With VCC at its low end and VCCO at its high end at 95 C, DCOC's first-stage pair leaves saturation. "
+    "The offset loop then has no gain at fast process, where its phase margin row fails (signoff/pending), "
+    "and little at typical and slow process, so offsets pass to the outputs largely uncorrected")
+# commits whose bias precedes OUT's present taps and ecm's present target (03df60d, 8293385): a
+# rail-ramp record made only on these is of the earlier bias
+EARLIER_BIAS = ("73ba4d2", "f2cafa2")
+FAST_RAMPS = "Ramps of 100 ns, in either order, take HBTs and sg13_hv MOS far past the card's ratings."
+PAD = re.compile(r"^CPAD\S*\s+\S+\s+\S+\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class DatasheetError(Exception):
@@ -37,6 +51,32 @@ def order_of(path):
         if line.startswith("Recommended order: "):
             return line[len("Recommended order: "):].strip().rstrip(".")
     raise DatasheetError(f"{path} has no 'Recommended order:' line")
+
+
+def rail_order_text(path):
+    """The rail-order row: the record's order and figures, the ramps and commits they come from,
+    and what the record does not hold."""
+    text = open(path).read()
+    ramps = re.search(r"runs with ramps of (\d+ \w+) and of (\d+ \w+)", text)
+    commits = sorted(set(re.findall(r"on commit ([0-9a-f]{7,40})", text)))
+    if not ramps or not commits:
+        raise DatasheetError(f"{path} names no ramp times or no commit")
+    where = f"doc/rail_ramp.md: {ramps.group(1)} and {ramps.group(2)} ramps on {' and '.join(commits)}"
+    words = f"{order_of(path)} ({where}"
+    if all(c in EARLIER_BIAS for c in commits):
+        words += (", whose bias precedes OUT's present taps and ecm's present target). On the present bias the "
+                  "recommended order also takes an HBT past the card's 1.6 V")
+    else:
+        words += ")"
+    return f"{words}. {FAST_RAMPS}"
+
+
+def pad_load(path=os.path.join(ROOT, "cells", "houmz_top.spice")):
+    """The capacitance the top level puts on each pad, which must be the same on all four."""
+    found = PAD.findall(open(path).read())
+    if len(found) != 4 or len(set(found)) != 1:
+        raise DatasheetError(f"{path}: four pad capacitors of one value are needed, found {found}")
+    return re.sub(r"f$", " fF", found[0])
 
 def entries(config, key):
     """Every [[key]] table of a configuration and of the files it includes, includes first."""
@@ -100,7 +140,7 @@ def key_table(values, specs):
         unit = spec.get("unit", "")
         limit = " and ".join(f"{'at least' if k == 'min' else 'at most'} {spec[k]:g} {unit}".strip()
                              for k in ("min", "max") if k in spec)
-        about = spec.get("about", name) + (" (stretch)" if spec.get("stretch") else "")
+        about = spec.get("about", name) + (" (stretch)" if spec.get("stretch") else "") + ROW_CONDITIONS.get(name, "")
         found = values.get(name)
         if not found:
             lines.append(f"| {about} | not measured | | | {limit} | |")
@@ -276,7 +316,7 @@ def document(run, run_out, run_name, plots):
     vce_low = fmt(min(v for v, _ in values["vce_min_out"])) if "vce_min_out" in values else "not measured"
     docs = {name: os.path.exists(os.path.join(ROOT, "doc", f"{name}.md"))
             for name in ("rail_ramp", "junction_temperature")}
-    rail_order = order_of(os.path.join(ROOT, "doc", "rail_ramp.md")) if docs["rail_ramp"] else None
+    rail_order = rail_order_text(os.path.join(ROOT, "doc", "rail_ramp.md")) if docs["rail_ramp"] else None
     figures = "\n".join(f"![{title}]({os.path.relpath(path, os.path.join(ROOT, 'doc'))})\n\n{caption}\n"
                         for title, path, caption in plots)
     return f"""# HOUMZ datasheet
@@ -291,7 +331,8 @@ differential termination. A variable-gain front end on 3.3 V (input followers, a
 pair whose gain a continuous voltage vgc sets through two triode NMOS, and followers) drives an
 output stage of three stacked npn13G2 a side on its own 5.0 V rail, whose upper bases follow the
 output through auxiliary paths from the bottom emitters. A slow offset loop and a slow
-common-mode loop keep the output centred. The output stage is drawn and extracted; the other
+common-mode loop keep the output centred, except where the offset loop's row under operating
+conditions says otherwise. The output stage is drawn and extracted; the other
 blocks are schematic netlists with estimated wire loads.
 
 ## Key parameters
@@ -318,6 +359,9 @@ Levels at rest from the power run at tt (schematic front end, OUT extracted).
 | vcco | supply | | 5.0 V, 4.75 to 5.25 V | |
 | gnd | ground | | 0 V | |
 
+Every figure assumes {pad_load()} on each pad and no ESD protection (the top level's estimate,
+cells/houmz_top.spice).
+
 ## Operating conditions and ratings
 
 | condition | value | source |
@@ -325,7 +369,8 @@ Levels at rest from the power run at tt (schematic front end, OUT extracted).
 | VCC | 3.135 to 3.465 V | the corners |
 | VCCO | 4.75 to 5.25 V | the corners |
 | temperature | 0 to 95 C | the corners |
-| rail order | {rail_order + ' (doc/rail_ramp.md)' if rail_order else 'not yet characterised (rail ramp not built)'} | {'rail ramp, schematic' if rail_order else ''} |
+| offset loop, VCC 3.135 V and VCCO 5.25 V at 95 C | {OFFSET_LOOP_CONDITION}. | make crossed at fast process (doc/crossed_corners.md), schematic |
+| rail order | {rail_order if rail_order else 'not yet characterised (rail ramp not built)'} | {'rail ramp, schematic' if rail_order else ''} |
 | output-stage HBT VCE, peak at full swing, VCCO 5.25 V | {vce('vce_peak')} V (limit 1.5 V) | vce bench, schematic, OUT extracted |
 | other HBT VCE, peak | {vce('vce_other')} V (limit 1.6 V) | vce bench |
 | sg13_hv MOS VDS and VGD, largest | {vce('hv_vds')} V (limit 3.3 V) | vce bench |

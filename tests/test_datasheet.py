@@ -99,3 +99,39 @@ def test_comparison_row_without_a_figure_fails():
     entry["power"] = "  "
     with pytest.raises(datasheet.DatasheetError):
         datasheet.comparison_table(RUN, "", published=(entry,))
+
+
+RECORD = ("# Rail ramp\n\nRun: `signoff sim benches/rails.toml rail_ramp --corner tt` on commit {c}, 2026-12-20.\n\n"
+          "schematic, one rail at a time. Each case below runs with ramps of 1 us and of 100 us,\n"
+          "and more.\n\nRecommended order: VCC before VCCO on power-up; 1.654 V at most.\n")
+
+
+def test_rail_order_names_ramps_bias_and_fast_ramps(tmp_path):
+    print("datasheet: the rail-order row names its ramps, its bias and the 100 ns ramps")
+    record = tmp_path / "rail_ramp.md"
+    record.write_text(RECORD.format(c=datasheet.EARLIER_BIAS[0]))
+    text = datasheet.rail_order_text(str(record))
+    assert "1 us and 100 us ramps on " + datasheet.EARLIER_BIAS[0] in text
+    assert "precedes OUT's present taps" in text and text.endswith(datasheet.FAST_RAMPS)
+    record.write_text(RECORD.format(c="0123abc"))
+    text = datasheet.rail_order_text(str(record))
+    assert "precedes" not in text and "0123abc" in text and text.endswith(datasheet.FAST_RAMPS)
+    record.write_text(RECORD.format(c="0123abc").replace("ramps of 1 us and of 100 us", "ramps"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.rail_order_text(str(record))
+
+
+def test_pad_load_from_the_top_level(tmp_path):
+    print("datasheet: the pad load comes from the top level's four pad capacitors")
+    assert datasheet.pad_load() == "50 fF"
+    top = tmp_path / "top.spice"
+    top.write_text("CPADIP inp gnd 50f\nCPADIN inn gnd 50f\nCPADOP outp gnd 50f\nCPADON outn gnd 100f\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.pad_load(str(top))
+
+
+def test_offset_row_carries_its_conditions():
+    print("datasheet: the offset row says it is typical and maximum control only, and where it fails")
+    text = datasheet.key_table({"offset": [(1.0, "tt sample 1"), (7.5, "tt sample 2")]}, SPECS)
+    offset = next(line for line in text.splitlines() if line.startswith("| offset (stretch)"))
+    assert "Typical corner and maximum gain control only" in offset and "fails at the hot corners" in offset

@@ -71,6 +71,10 @@ Figures from `signoff run signoff/houmz.toml and signoff/houmz_out.toml in .ci/r
 | out_gain_1g | out_gain.gain_1g_db | at least 11.5 dB | 11.98 dB | ss_hot | yes | OUT extracted |
 <!-- results:end -->
 
+The offset row (stretch) is measured at the typical corner and maximum gain control only. The row fails
+at the hot corners at the lowest gain control, and with VCC low and VCCO high, where the offset
+loop has little or no gain (the offset loop under operating conditions in the datasheet).
+
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from the same run by
 python/datasheet.py (`make datasheet`): key parameters with their corners and sources, the
 signal interface, ratings, supply per rail, area, curves and a comparison with published drivers.
@@ -161,6 +165,8 @@ logic bench.
 Each bench is a plain ngspice deck in benches/ that includes cells/houmz_top.spice and
 benches/houmz_fixture.inc: rails from the corner, 100 uA into iref, 50 ohm sources whose EMF
 sits at the pads' own level, 50 ohm lines (benches/houmz_line.inc, 50 ps) into 100 ohm.
+Every figure assumes 50 fF on each pad and no ESD protection (the top level's estimate,
+cells/houmz_top.spice).
 
 | bench | figures | definition |
 |---|---|---|

@@ -10,7 +10,8 @@ differential termination. A variable-gain front end on 3.3 V (input followers, a
 pair whose gain a continuous voltage vgc sets through two triode NMOS, and followers) drives an
 output stage of three stacked npn13G2 a side on its own 5.0 V rail, whose upper bases follow the
 output through auxiliary paths from the bottom emitters. A slow offset loop and a slow
-common-mode loop keep the output centred. The output stage is drawn and extracted; the other
+common-mode loop keep the output centred, except where the offset loop's row under operating
+conditions says otherwise. The output stage is drawn and extracted; the other
 blocks are schematic netlists with estimated wire loads.
 
 ## Key parameters
@@ -34,7 +35,7 @@ minimum and maximum name their corner.
 | differential input S11dd, 100 kHz to 15 GHz, maximum gain control | -17.62 dB (ff_cold) | -17.26 | -15.94 dB (ss_hot) | at most -10 dB | schematic, OUT extracted |
 | offset loop phase margin, transistors | 84.13 deg (ss_cold) | 85.28 | 87.32 deg (ff_hot) | at least 60 deg | schematic, OUT extracted |
 | common-mode loop phase margin (the output stage's bottom-emitter level), transistors | 89.7 deg (ff_hot) | 90.43 | 93.75 deg (ss_cold) | at least 60 deg | schematic, OUT extracted |
-| residual output offset magnitude under fixed-seed mismatch, offset loop active, no trim (stretch) | 0.07134 mV (tt sample 22) | 0.07134 to 9.731 | 9.731 mV (tt sample 13) | at most 15 mV | schematic, OUT extracted |
+| residual output offset magnitude under fixed-seed mismatch, offset loop active, no trim (stretch). Typical corner and maximum gain control only. The row fails at the hot corners at the lowest gain control, and with VCC low and VCCO high (see the offset loop under operating conditions) | 0.07134 mV (tt sample 22) | 0.07134 to 9.731 | 9.731 mV (tt sample 13) | at most 15 mV | schematic, OUT extracted |
 | supply power, both rails, transistors | 603.2 mW (tt) | 603.2 | 603.2 mW (tt) | at most 900 mW | schematic, OUT extracted |
 | peak collector-emitter voltage on any output-stage HBT at full swing, 5.25 V output rail | 1.335 V (ss_hot vcco=5.25) | 1.372 | 1.457 V (ff_hot vcco=5.25) | at most 1.5 V | schematic, OUT extracted |
 | peak collector-emitter voltage on every HBT outside the output stage, full swing, each rail at both ends of its range | 1.337 V (ff_hot vcco=4.75 vdd=3.135) | 1.363 to 1.476 | 1.555 V (ss_cold vcco=5.25 vdd=3.135) | at most 1.6 V | schematic, OUT extracted |
@@ -66,6 +67,9 @@ Levels at rest from the power run at tt (schematic front end, OUT extracted).
 | vcco | supply | | 5.0 V, 4.75 to 5.25 V | |
 | gnd | ground | | 0 V | |
 
+Every figure assumes 50 fF on each pad and no ESD protection (the top level's estimate,
+cells/houmz_top.spice).
+
 ## Operating conditions and ratings
 
 | condition | value | source |
@@ -73,7 +77,8 @@ Levels at rest from the power run at tt (schematic front end, OUT extracted).
 | VCC | 3.135 to 3.465 V | the corners |
 | VCCO | 4.75 to 5.25 V | the corners |
 | temperature | 0 to 95 C | the corners |
-| rail order | VCC before VCCO on power-up and VCCO before VCC on power-down; the HBTs then reach 1.654 V at most (xdut.xvga.xq1), over the card's 1.6 V, against 2.079 V (xdut.xout.xqx1b) in the other order (doc/rail_ramp.md) | rail ramp, schematic |
+| offset loop, VCC 3.135 V and VCCO 5.25 V at 95 C | With VCC at its low end and VCCO at its high end at 95 C, DCOC's first-stage pair leaves saturation. The offset loop then has no gain at fast process, where its phase margin row fails (signoff/pending), and little at typical and slow process, so offsets pass to the outputs largely uncorrected. | make crossed at fast process (doc/crossed_corners.md), schematic |
+| rail order | VCC before VCCO on power-up and VCCO before VCC on power-down; the HBTs then reach 1.654 V at most (xdut.xvga.xq1), over the card's 1.6 V, against 2.079 V (xdut.xout.xqx1b) in the other order (doc/rail_ramp.md: 1 us and 100 us ramps on 73ba4d2 and f2cafa2, whose bias precedes OUT's present taps and ecm's present target). On the present bias the recommended order also takes an HBT past the card's 1.6 V. Ramps of 100 ns, in either order, take HBTs and sg13_hv MOS far past the card's ratings. | rail ramp, schematic |
 | output-stage HBT VCE, peak at full swing, VCCO 5.25 V | 1.457 V (limit 1.5 V) | vce bench, schematic, OUT extracted |
 | other HBT VCE, peak | 1.555 V (limit 1.6 V) | vce bench |
 | sg13_hv MOS VDS and VGD, largest | 2.735 V (limit 3.3 V) | vce bench |
