@@ -36,8 +36,9 @@ OFFSET_LOOP_CONDITION = (
 # commits whose bias precedes OUT's present taps and ecm's present target (03df60d, 8293385): a
 # rail-ramp record made only on these is of the earlier bias
 EARLIER_BIAS = ("73ba4d2", "f2cafa2")
+RAIL_ORDER_SOURCE = "rail ramp, schematic; no project run for the present bias or for 100 ns ramps"
 FAST_RAMPS = "Ramps of 100 ns, in either order, take HBTs and sg13_hv MOS far past the card's ratings."
-PAD = re.compile(r"^CPAD\S*\s+\S+\s+\S+\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+PAD = re.compile(r"^CPAD\S*\s+\S+\s+\S+\s+([0-9.]+)(f|p)\b", re.IGNORECASE | re.MULTILINE)
 
 
 class DatasheetError(Exception):
@@ -73,10 +74,12 @@ def rail_order_text(path):
 
 def pad_load(path=os.path.join(ROOT, "cells", "houmz_top.spice")):
     """The capacitance the top level puts on each pad, which must be the same on all four."""
-    found = PAD.findall(open(path).read())
-    if len(found) != 4 or len(set(found)) != 1:
-        raise DatasheetError(f"{path}: four pad capacitors of one value are needed, found {found}")
-    return re.sub(r"f$", " fF", found[0])
+    pads = PAD.findall(open(path).read())
+    femto = {float(number) * (1000 if unit.lower() == "p" else 1) for number, unit in pads}
+    if len(pads) != 4 or len(femto) != 1:
+        raise DatasheetError(f"{path}: four pad capacitors of one value in f or p are needed, found {pads}")
+    return f"{femto.pop():g} fF"
+
 
 def entries(config, key):
     """Every [[key]] table of a configuration and of the files it includes, includes first."""
@@ -140,7 +143,8 @@ def key_table(values, specs):
         unit = spec.get("unit", "")
         limit = " and ".join(f"{'at least' if k == 'min' else 'at most'} {spec[k]:g} {unit}".strip()
                              for k in ("min", "max") if k in spec)
-        about = spec.get("about", name) + (" (stretch)" if spec.get("stretch") else "") + ROW_CONDITIONS.get(name, "")
+        about = (spec.get("about", name) + (" (stretch)" if spec.get("stretch") else "")
+                 + ROW_CONDITIONS.get(name, ""))
         found = values.get(name)
         if not found:
             lines.append(f"| {about} | not measured | | | {limit} | |")
@@ -369,8 +373,8 @@ cells/houmz_top.spice).
 | VCC | 3.135 to 3.465 V | the corners |
 | VCCO | 4.75 to 5.25 V | the corners |
 | temperature | 0 to 95 C | the corners |
-| offset loop, VCC 3.135 V and VCCO 5.25 V at 95 C | {OFFSET_LOOP_CONDITION}. | make crossed at fast process (doc/crossed_corners.md), schematic |
-| rail order | {rail_order if rail_order else 'not yet characterised (rail ramp not built)'} | {'rail ramp, schematic' if rail_order else ''} |
+| offset loop, VCC 3.135 V and VCCO 5.25 V at 95 C | {OFFSET_LOOP_CONDITION}. | make crossed (doc/crossed_corners.md: front end schematic, OUT extracted) for the fast-process failure; no project run gives the gain at typical and slow process |
+| rail order | {rail_order if rail_order else 'not yet characterised (rail ramp not built)'} | {RAIL_ORDER_SOURCE if rail_order else ''} |
 | output-stage HBT VCE, peak at full swing, VCCO 5.25 V | {vce('vce_peak')} V (limit 1.5 V) | vce bench, schematic, OUT extracted |
 | other HBT VCE, peak | {vce('vce_other')} V (limit 1.6 V) | vce bench |
 | sg13_hv MOS VDS and VGD, largest | {vce('hv_vds')} V (limit 3.3 V) | vce bench |

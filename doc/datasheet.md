@@ -77,8 +77,8 @@ cells/houmz_top.spice).
 | VCC | 3.135 to 3.465 V | the corners |
 | VCCO | 4.75 to 5.25 V | the corners |
 | temperature | 0 to 95 C | the corners |
-| offset loop, VCC 3.135 V and VCCO 5.25 V at 95 C | With VCC at its low end and VCCO at its high end at 95 C, DCOC's first-stage pair leaves saturation. The offset loop then has no gain at fast process, where its phase margin row fails (signoff/pending), and little at typical and slow process, so offsets pass to the outputs largely uncorrected. | make crossed at fast process (doc/crossed_corners.md), schematic |
-| rail order | VCC before VCCO on power-up and VCCO before VCC on power-down; the HBTs then reach 1.654 V at most (xdut.xvga.xq1), over the card's 1.6 V, against 2.079 V (xdut.xout.xqx1b) in the other order (doc/rail_ramp.md: 1 us and 100 us ramps on 73ba4d2 and f2cafa2, whose bias precedes OUT's present taps and ecm's present target). On the present bias the recommended order also takes an HBT past the card's 1.6 V. Ramps of 100 ns, in either order, take HBTs and sg13_hv MOS far past the card's ratings. | rail ramp, schematic |
+| offset loop, VCC 3.135 V and VCCO 5.25 V at 95 C | With VCC at its low end and VCCO at its high end at 95 C, DCOC's first-stage pair leaves saturation. The offset loop then has no gain at fast process, where its phase margin row fails (signoff/pending), and little at typical and slow process, so offsets pass to the outputs largely uncorrected. | make crossed (doc/crossed_corners.md: front end schematic, OUT extracted) for the fast-process failure; no project run gives the gain at typical and slow process |
+| rail order | VCC before VCCO on power-up and VCCO before VCC on power-down; the HBTs then reach 1.654 V at most (xdut.xvga.xq1), over the card's 1.6 V, against 2.079 V (xdut.xout.xqx1b) in the other order (doc/rail_ramp.md: 1 us and 100 us ramps on 73ba4d2 and f2cafa2, whose bias precedes OUT's present taps and ecm's present target). On the present bias the recommended order also takes an HBT past the card's 1.6 V. Ramps of 100 ns, in either order, take HBTs and sg13_hv MOS far past the card's ratings. | rail ramp, schematic; no project run for the present bias or for 100 ns ramps |
 | output-stage HBT VCE, peak at full swing, VCCO 5.25 V | 1.457 V (limit 1.5 V) | vce bench, schematic, OUT extracted |
 | other HBT VCE, peak | 1.555 V (limit 1.6 V) | vce bench |
 | sg13_hv MOS VDS and VGD, largest | 2.735 V (limit 3.3 V) | vce bench |
