@@ -27,8 +27,8 @@ XRPFN sn   bn   gnd  rhigh w=1u l=11.2u
 XCPFP bp   gnd  cap_cmim w=25.8u l=25.8u
 XCPFN bn   gnd  cap_cmim w=25.8u l=25.8u
 *
-* ---- followers, 100 uA a side at tt: four Nx=1 devices in parallel halve the one-device VBE
-* mismatch (the kit draws 10 % area sigma for each instance, whatever its Nx)
+* ---- followers, 100 uA a side at tt: eight Nx=1 devices in parallel cut the one-device VBE
+* mismatch by sqrt(8) (the kit draws 10 % area sigma for each instance, whatever its Nx)
 * collector fed by two 9.1 kohm rppd, one from VCCO and one from the output: VCE is about half
 * of Rbt's drop plus VBE less 0.45 V, so it follows VCCO - output at half rate. A feed from VCCO
 * alone put the whole gap on VCE, 2.02 V at ss_cold while the stack was saturated in a VCCO ramp
@@ -40,43 +40,64 @@ XQFP1 cfp  bp   ep   gnd  npn13G2 Nx=1
 XQFP2 cfp  bp   ep   gnd  npn13G2 Nx=1
 XQFP3 cfp  bp   ep   gnd  npn13G2 Nx=1
 XQFP4 cfp  bp   ep   gnd  npn13G2 Nx=1
+XQFP5 cfp  bp   ep   gnd  npn13G2 Nx=1
+XQFP6 cfp  bp   ep   gnd  npn13G2 Nx=1
+XQFP7 cfp  bp   ep   gnd  npn13G2 Nx=1
+XQFP8 cfp  bp   ep   gnd  npn13G2 Nx=1
 XQFN1 cfn  bn   en   gnd  npn13G2 Nx=1
 XQFN2 cfn  bn   en   gnd  npn13G2 Nx=1
 XQFN3 cfn  bn   en   gnd  npn13G2 Nx=1
 XQFN4 cfn  bn   en   gnd  npn13G2 Nx=1
+XQFN5 cfn  bn   en   gnd  npn13G2 Nx=1
+XQFN6 cfn  bn   en   gnd  npn13G2 Nx=1
+XQFN7 cfn  bn   en   gnd  npn13G2 Nx=1
+XQFN8 cfn  bn   en   gnd  npn13G2 Nx=1
 * sinks: rppd 27.4 kohm, the collector feed's material, so the feed's drop tracks Ve; needs no
-* bias, so with VCC down the emitters (and the gates behind them) stay at sp - VBE
-XRNFP ep   gnd  gnd  rppd w=1u l=106u
-XRNFN en   gnd  gnd  rppd w=1u l=106u
+* bias, so with VCC down the emitters (and the gates behind them) stay at sp - VBE.
+* Each is split 28:78 squares, a tap at 0.736 of Ve, for the gates: they follow the outputs
+* from VCCO while MN1/2's drains hang from VCC, and on Ve itself VDS fell to 0.04 V with VCCO
+* 5.25 V and VCC 3.135 V at ff, 95 C (triode, offset-loop return 0.3). From the taps VDS is 0.43
+* V there and 0.48 to 1.30 V over the rest of the crossed grid (operating points of the loop
+* deck). 3 um wide: the tap's ratio mismatch lands on the output as a share of Ve; at 1 um it
+* took DCOC's own offset (dcoc_offset, ff_hot, 30 samples) from 1.94 to 3.93 mV sigma, at
+* 3 um with eight followers it is 2.37 mV
+XRNAP ep   ep2  gnd  rppd w=3u l=84u
+XRNBP ep2  gnd  gnd  rppd w=3u l=234u
+XRNAN en   en2  gnd  rppd w=3u l=84u
+XRNBN en2  gnd  gnd  rppd w=3u l=234u
 *
-* ---- low-pass, the dominant pole: 600 kohm rhigh a side into 7.35 pF across the sides
-* (15.4 kHz at tt, 10.6 kHz ss_cold, 26.7 kHz ff_hot); the gates draw no DC, so no offset from it
-XRLPP ep   gp   gnd  rhigh w=0.5u l=203u
-XRLPN en   gn   gnd  rhigh w=0.5u l=203u
+* ---- low-pass, the dominant pole: 600 kohm rhigh a side from the taps into 7.35 pF across
+* the sides (14.2 kHz at tt, dcoc_port); the gates draw no DC, so no offset from it
+XRLPP ep2  gp   gnd  rhigh w=0.5u l=203u
+XRLPN en2  gn   gnd  rhigh w=0.5u l=203u
 XCLP  gp   gn   cap_cmim w=70u l=70u
 *
 * ---- VCC-down clamps: with VCC at 0 V the followers still run from VCCO and would lift the gates
-* to 3.7 V over the drains. A p+/nwell diode from each gate to VCC holds them near 1.2 V (5 uA
-* through the rhigh). Smallest drawn size: in operation it sits 0.47 to 0.75 V reverse biased
-* (tt, ff_hot, ss_cold), and with VCCO down it takes the whole VCC rail in reverse, far under
-* its 12 V breakdown, which an HBT's emitter junction would not stand
+* to 2.0 V over the drains (tt). A p+/nwell diode from each gate to VCC holds them at 0.97 V (tt,
+* dcoc_rails). Smallest drawn size: in operation it sits 0.65 to 1.64 V reverse biased over the
+* crossed grid, and with VCCO down it takes the whole VCC rail in reverse, far under its 12 V
+* breakdown, which an HBT's emitter junction would not stand
 XDGP  gp   vcc  dpantenna l=0.78u w=0.78u
 XDGN  gn   vcc  dpantenna l=0.78u w=0.78u
 * VCCO-down clamps: with VCCO at 0 V the followers are off, the gates fall to 0 V and the loads
 * pull the drains to VCC, the whole rail across MN1/2's VDS and VGD. A diode from each drain to
-* its gate lifts the gate until the pair conducts, so the drains sit near VCC - 1 V. In
-* operation the drains sit 0.29 V (ff_hot) to 0.33 V (ss_cold) under the gates, reverse biased
+* its gate lifts the gate until the pair conducts, so the drains sit at 2.12 V (tt, dcoc_rails).
+* It goes to the gate, not the tap: the tap's 20 kohm would sink its current. In operation it
+* runs from 0.50 V reverse to 0.32 V forward over the crossed grid, with at most 5 uV across
+* the rhigh
 XDDP  d1   gp   dpantenna l=0.78u w=0.78u
 XDDN  d2   gn   dpantenna l=0.78u w=0.78u
 *
-* ---- first stage: sg13_hv NMOS pair, 100 uA a side; 160/1 um (160 um2, kit Vth sigma
-* 7 mV um / sqrt(160) = 0.55 mV) and moderate inversion (gm 1.4 mS at tt)
-XMN1  d1   gp   s1   gnd  sg13_hv_nmos w=160u l=1u ng=16
-XMN2  d2   gn   s1   gnd  sg13_hv_nmos w=160u l=1u ng=16
-* loads 10 kohm (1.0 V): gain about 12; drains 2.05..2.57 V over the corners, low enough for the
-* output pair's tail and high enough for MN1/2 with VCCO at 4.75 or 5.25 V (loop gain >= 20)
-XRD1  vcc  d1   gnd  rppd w=2u l=77u
-XRD2  vcc  d2   gnd  rppd w=2u l=77u
+* ---- first stage: sg13_hv NMOS pair, 100 uA a side; 320/1 um (320 um2, kit Vth sigma
+* 7 mV um / sqrt(320) = 0.39 mV), towards weak inversion for more gm per current
+XMN1  d1   gp   s1   gnd  sg13_hv_nmos w=320u l=1u ng=32
+XMN2  d2   gn   s1   gnd  sg13_hv_nmos w=320u l=1u ng=32
+* loads 12.5 kohm (1.25 V): with the wider pair they win back the tap's 0.736 (dcoc_loop: return
+* 34.0 at tt and 27.1 at ff_hot, against 30.0 and 24.2 on Ve with 160/1 um and 10 kohm); drains
+* 1.77..2.36 V over the crossed grid, which leaves the output pair's tail 0.39 V of VDS at
+* ss_hot and MN1/2 saturated from the taps at either end of both rails
+XRD1  vcc  d1   gnd  rppd w=2u l=96.5u
+XRD2  vcc  d2   gnd  rppd w=2u l=96.5u
 * tail 200 uA: two units
 XMNT1 s1   nb   st1  gnd  sg13_hv_nmos w=80u l=2u ng=8
 XRNT1 st1  gnd  gnd  rppd w=2u l=7.6u
@@ -93,7 +114,7 @@ XMC2  oc2  pb0  vcc  vcc  sg13_hv_pmos w=200u l=2u ng=20
 * only the correction current
 XRO1  cn   oc1  gnd  rppd w=2u l=15.2u
 XRO2  cp   oc2  gnd  rppd w=2u l=15.2u
-* 60 ohm a side: sets the loop gain near 30 at tt
+* 60 ohm a side: with the first stage, sets the loop return near 34 at tt
 XRS1  so1  so   gnd  rppd w=4u l=0.8u
 XRS2  so2  so   gnd  rppd w=4u l=0.8u
 * tail 1 mA: ten units

@@ -66,6 +66,9 @@ VccS  vccs 0 {vdd}
 VcoS  vcos 0 {vcco}
 Vpin  pin  0 1.0
 XS    pin pin pin pin pin pin vccs vcos biasfix
+* 10 Tohm from every node to ground (0.35 pA at 3.465 V): with all four copies in one matrix the
+* operating point and the sweeps found no solution at ss, 0 C, VCC 3.465 V (each copy alone did)
+.option rshunt=1e13
 .control
 set num_threads=1
 save all

@@ -2,7 +2,7 @@ HOUMZ DCOC block: loading on the 28 GBd path at cp/cn and sp/sn; pre-filter and 
 * cp/cn and sp/sn held by ideal sources at their DC levels (bench only); the AC current each draws
 * at 14 GHz (the Nyquist frequency) gives its shunt capacitance, C = Im(Y) / (2 pi f).
 * Then a sweep: the pre-filter's -3 dB frequency (sp to the follower base) and the low-pass's
-* (differential, follower emitters to the first stage's gates).
+* (differential, the follower sinks' taps to the first stage's gates).
 .include cells/houmz_dcoc.spice
 Vcc   vcc  0 {vdd}
 Vcco  vcco 0 {vcco}
@@ -30,7 +30,7 @@ echo "c_sp_ff = $&c_sp_ff"
 echo "g_sp_us = $&g_sp_us"
 ac dec 50 1k 1g
 let hpf = mag(v(xd.bp))
-let hlp = mag((v(xd.gp) - v(xd.gn)) / (v(xd.ep) - v(xd.en)))
+let hlp = mag((v(xd.gp) - v(xd.gn)) / (v(xd.ep2) - v(xd.en2)))
 meas ac prefilter_hz when hpf=0.70711 fall=1
 meas ac lowpass_hz when hlp=0.70711 fall=1
 let prefilter_mhz = prefilter_hz/1e6
