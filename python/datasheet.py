@@ -27,16 +27,16 @@ MODEL_ROWS = {"model_gain": "model against schematic (OUT extracted)", "rlm_prbs
 # conditions that narrow a row to fewer cases than the table's heading gives
 ROW_CONDITIONS = {
     "offset": ". Typical corner and maximum gain control only. The row fails at the hot corners at the lowest "
-              "gain control, and with VCC low and VCCO high (see the offset loop under operating conditions)"}
-# the offset loop with VCC at its low end and VCCO at its high end (make crossed, doc/crossed_corners.md)
-OFFSET_LOOP_CONDITION = (
-    "With VCC at its low end and VCCO at its high end at 95 C, DCOC's first-stage pair leaves saturation. "
-    "The offset loop then has no gain at fast process, where its phase margin row fails (signoff/pending), "
-    "and little at typical and slow process, so offsets pass to the outputs largely uncorrected")
+              "gain control: 2 of 60 samples over 15 mV, 15.34 mV at most (offset bench at ff_hot and ss_hot "
+              "with vgc = 0 on 95efe3f, schematic, OUT extracted)"}
+# the whole driver's loop rows in the crossed-corner record (python/crossed_report.py)
+CROSSED_LOOP = re.compile(r"^\| (\S+) \| loop \| loop_pm \| (met|missed) on the \S+ \| ([-+0-9.eE]+) deg ", re.MULTILINE)
+CROSSED_RUN = re.compile(r"^Run on \S+, commit (\S+), ", re.MULTILINE)
 # commits whose bias precedes OUT's present taps and ecm's present target (03df60d, 8293385): a
 # rail-ramp record made only on these is of the earlier bias
 EARLIER_BIAS = ("73ba4d2", "f2cafa2")
-RAIL_ORDER_SOURCE = "rail ramp, schematic; no project run for the present bias or for 100 ns ramps"
+RAIL_ORDER_SOURCE = "rail ramp, schematic; no project run for 100 ns ramps"
+EARLIER_BIAS_SOURCE = "rail ramp, schematic; no project run for the present bias or for 100 ns ramps"
 FAST_RAMPS = "Ramps of 100 ns, in either order, take HBTs and sg13_hv MOS far past the card's ratings."
 PAD = re.compile(r"^CPAD\S*\s+\S+\s+\S+\s+([0-9.]+)(f|p)\b", re.IGNORECASE | re.MULTILINE)
 
@@ -70,6 +70,23 @@ def rail_order_text(path):
     else:
         words += ")"
     return f"{words}. {FAST_RAMPS}"
+
+
+def crossed_loop(path=os.path.join(ROOT, "doc", "crossed_corners.md")):
+    """The offset loop's phase margin over the crossed-corner grid: (text, cases that miss)."""
+    text = open(path).read()
+    rows = CROSSED_LOOP.findall(text)
+    run = CROSSED_RUN.search(text)
+    if not rows or not run:
+        raise DatasheetError(f"{path} holds no loop_pm rows or no run line")
+    low = min(rows, key=lambda row: float(row[2]))
+    missed = [case for case, verdict, _ in rows if verdict == "missed"]
+    words = (f"Phase margin {fmt(float(low[2]))} deg or more over the {len(rows)} cases of the grid (lowest at "
+             f"{low[0]}): each rail at either end of its range, 0 and 95 C, each process with its own passives, "
+             f"and passives against transistors")
+    if missed:
+        words += f". Misses the 60 deg row at {', '.join(missed)} (signoff/pending)"
+    return words, missed, run.group(1)
 
 
 def pad_load(path=os.path.join(ROOT, "cells", "houmz_top.spice")):
@@ -321,6 +338,12 @@ def document(run, run_out, run_name, plots):
     docs = {name: os.path.exists(os.path.join(ROOT, "doc", f"{name}.md"))
             for name in ("rail_ramp", "junction_temperature")}
     rail_order = rail_order_text(os.path.join(ROOT, "doc", "rail_ramp.md")) if docs["rail_ramp"] else None
+    rail_source = EARLIER_BIAS_SOURCE if rail_order and "precedes OUT's present taps" in rail_order else RAIL_ORDER_SOURCE
+    loop_words, loop_missed, crossed_commit = crossed_loop()
+    centred = ("keep the output centred, except where the offset loop's row under operating conditions says "
+               "otherwise" if loop_missed else
+               "keep the output centred over the rails, temperatures and process of the crossed grid (the offset "
+               "loop under operating conditions)")
     figures = "\n".join(f"![{title}]({os.path.relpath(path, os.path.join(ROOT, 'doc'))})\n\n{caption}\n"
                         for title, path, caption in plots)
     return f"""# HOUMZ datasheet
@@ -335,8 +358,7 @@ differential termination. A variable-gain front end on 3.3 V (input followers, a
 pair whose gain a continuous voltage vgc sets through two triode NMOS, and followers) drives an
 output stage of three stacked npn13G2 a side on its own 5.0 V rail, whose upper bases follow the
 output through auxiliary paths from the bottom emitters. A slow offset loop and a slow
-common-mode loop keep the output centred, except where the offset loop's row under operating
-conditions says otherwise. The output stage is drawn and extracted; the other
+common-mode loop {centred}. The output stage is drawn and extracted; the other
 blocks are schematic netlists with estimated wire loads.
 
 ## Key parameters
@@ -373,8 +395,8 @@ cells/houmz_top.spice).
 | VCC | 3.135 to 3.465 V | the corners |
 | VCCO | 4.75 to 5.25 V | the corners |
 | temperature | 0 to 95 C | the corners |
-| offset loop, VCC 3.135 V and VCCO 5.25 V at 95 C | {OFFSET_LOOP_CONDITION}. | make crossed (doc/crossed_corners.md: front end schematic, OUT extracted) for the fast-process failure; no project run gives the gain at typical and slow process |
-| rail order | {rail_order if rail_order else 'not yet characterised (rail ramp not built)'} | {RAIL_ORDER_SOURCE if rail_order else ''} |
+| offset loop over the crossed grid | {loop_words}. | make crossed on {crossed_commit} (doc/crossed_corners.md: front end schematic, OUT extracted) |
+| rail order | {rail_order if rail_order else 'not yet characterised (rail ramp not built)'} | {rail_source if rail_order else ''} |
 | output-stage HBT VCE, peak at full swing, VCCO 5.25 V | {vce('vce_peak')} V (limit 1.5 V) | vce bench, schematic, OUT extracted |
 | other HBT VCE, peak | {vce('vce_other')} V (limit 1.6 V) | vce bench |
 | sg13_hv MOS VDS and VGD, largest | {vce('hv_vds')} V (limit 3.3 V) | vce bench |

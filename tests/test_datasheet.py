@@ -135,3 +135,25 @@ def test_offset_row_carries_its_conditions():
     text = datasheet.key_table({"offset": [(1.0, "tt sample 1"), (7.5, "tt sample 2")]}, SPECS)
     offset = next(line for line in text.splitlines() if line.startswith("| offset (stretch)"))
     assert "Typical corner and maximum gain control only" in offset and "fails at the hot corners" in offset
+
+
+CROSSED = ("# Crossed corners\n\nRun on 2026-12-21, commit 0123abc, front end schematic and OUT extracted.\n\n"
+           "## Whole-driver rows\n\n"
+           "| g_a | loop | loop_pm | met on the schematic | 84.13 deg (at least 60) at g_a |\n"
+           "| g_b | loop | loop_pm | {verdict} on the schematic | {pm} deg (at least 60) at g_b |\n"
+           "| g_b | loop | cm_pm | met on the schematic | 89.9 deg (at least 60) at g_b |\n")
+
+
+def test_offset_loop_row_from_the_crossed_record(tmp_path):
+    print("datasheet: the offset loop's row takes its margin, cases, misses and commit from the crossed record")
+    record = tmp_path / "crossed.md"
+    record.write_text(CROSSED.format(verdict="met", pm="79.95"))
+    words, missed, commit = datasheet.crossed_loop(str(record))
+    assert words.startswith("Phase margin 79.95 deg or more over the 2 cases of the grid (lowest at g_b)")
+    assert missed == [] and commit == "0123abc" and "signoff/pending" not in words
+    record.write_text(CROSSED.format(verdict="missed", pm="0"))
+    words, missed, _ = datasheet.crossed_loop(str(record))
+    assert missed == ["g_b"] and words.endswith("Misses the 60 deg row at g_b (signoff/pending)")
+    record.write_text(CROSSED.format(verdict="met", pm="80").replace("Run on", "Ran on"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.crossed_loop(str(record))

@@ -17,7 +17,7 @@ fe_cm: CM loop stability, signed return ratio broken at cm (IN + VGA + BUF + OUT
 .param vgcv={vdd}
 
 VCC vcc 0 {vdd}
-* VCCO sets the CM target (0.14 VCCO)
+* VCCO and VCC set the CM target (0.068 VCCO + 0.103 VCC)
 VCCO vcco 0 {vcco}
 * separate rails a block, to read each block's current
 VIN vccin 0 {vdd}

@@ -72,8 +72,8 @@ Figures from `signoff run signoff/houmz.toml and signoff/houmz_out.toml in .ci/r
 <!-- results:end -->
 
 The offset row (stretch) is measured at the typical corner and maximum gain control only. The row fails
-at the hot corners at the lowest gain control, and with VCC low and VCCO high, where the offset
-loop has little or no gain (the offset loop under operating conditions in the datasheet).
+at the hot corners at the lowest gain control: there 2 of 60 samples are over 15 mV, 15.34 mV at
+most (the offset bench at ff_hot and ss_hot with vgc = 0, on 95efe3f: schematic, OUT extracted).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from the same run by
 python/datasheet.py (`make datasheet`): key parameters with their corners and sources, the
