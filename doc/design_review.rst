@@ -2,7 +2,7 @@ HOUMZ design review
 ===================
 
 Each line is a fault found in the plan (DR1 to DR10), in the second review of the plan (S1 to
-S3), in the review of the first landing (R1 to R9), in the work since (P1, P2), in the design review of the finished driver (D1 to D4, F1 to F6), in the review of the output stage's new levels (N1 to N5), in the crossed-corner runs (X1), in the planted faults (T1), or in the documents' conditions (C1), with its
+S3), in the review of the first landing (R1 to R9), in the work since (P1, P2), in the design review of the finished driver (D1 to D4, F1 to F6), in the review of the output stage's new levels (N1 to N5), in the crossed-corner runs and the rail ramp on the present bias (X1 to X4), in the planted faults (T1), or in the documents' conditions (C1), with its
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Severity: *high* means a row or a device rating fails on a correct bench, *medium* means a
 figure is measured or judged wrongly, *low* means cost or readability. Figures name their run
@@ -250,13 +250,49 @@ sign-off run named in the README's results table.
        runs each block's shortest bench and the whole driver's vce (at the case's own VCCO), ac
        and loop benches.
      - ``make crossed`` (doc/crossed_corners.md); tests/test_crossed_report.py.
-     - The whole grid ran on the new bias (make crossed on 9b0b3cb, front end schematic, OUT
-       extracted; bias_out rerun on its fixed bench, doc/crossed_corners.md). Every case meets
-       gain_1g, bw_3db, cm_pm, vce_peak, vce_peak_vcc and vce_other. Misses, each
-       in signoff/pending: OUT's smallest VCE 0.511 V (vce) and 0.504 V (out_dc) with ff
-       transistors against wcs passives; out_dc 0.518 V at ss, 0 C, where the driver's vce
-       meets the row; loop_pm 0 at ff, 95 C, VCC 3.135 V, VCCO 5.25 V (return 0.28 at 1 Hz, not
-       analysed); bias_out without an operating point at ss, 0 C, VCC 3.465 V.
+     - The whole grid ran on 22c1e0e (make crossed, front end schematic, OUT extracted,
+       doc/crossed_corners.md). Every case meets gain_1g, bw_3db, loop_pm, cm_pm, vce_peak,
+       vce_peak_vcc, vce_other and hv_vds, and every block bench's check but out_dc's smallest
+       VCE. Misses, each in signoff/pending: OUT's smallest VCE 0.5106 V (vce) and 0.5035 V
+       (out_dc) with ff transistors against wcs passives; out_dc 0.5176 V at ss, 0 C, a dip on
+       the ideal step's edge, where the driver's vce meets the row. That run's vce deck predates
+       its regeneration for CM's new MOFF source: it reads MOFF's VDS from ground, which is more
+       than its true value and under the largest hv_vds figure either way.
+   * - X2
+     - make crossed on 9b0b3cb, g_ff_3135_5250_95 (ff, 95 C, VCC 3.135 V, VCCO 5.25 V): the offset
+       loop's return at 1 Hz is 0.28 to 0.80 and loop_pm prints 0. The offset bench there reads
+       205 mV (30 samples). DCOC's first-stage gates follow the outputs from VCCO while its drains
+       hang from VCC, so VDS is 0.04 V.
+     - high
+     - The gates take a 0.736 tap of the followers' sinks (3 um wide rppd). A 320/1 um pair, 12.5
+       kohm loads and eight followers a side keep the return (34.0 at tt, against 30.0) and DCOC's
+       own offset (doc/notes/dcoc-first-stage-triode.md).
+     - ``make crossed``; loop and offset benches at g_ff_3135_5250_95; dcoc_loop, dcoc_offset,
+       dcoc_rails and dcoc_port.
+     - VDS 0.43 V or more over the grid. loop_pm 87.4 deg at that case and met at all 20 (make
+       crossed on 22c1e0e); offset there 11.82 mV. The offset at ff_hot and ss_hot with vgc = 0
+       is 15.34 mV at most (2 of 60 samples over 15 mV, as before the fix); offset at tt 8.12 mV
+       (schematic front end, OUT extracted, 95efe3f).
+   * - X3
+     - make crossed on 9b0b3cb: bias_out finds no operating point at ss, 0 C with VCC 3.465 V
+       (three cases), so its checks there fail as not measured.
+     - medium
+     - The bench's four BIAS copies converge alone but not in one matrix. ``.option rshunt=1e13``
+       (0.35 pA at 3.465 V) in benches/blocks/bias_out.sp (doc/notes/bias-bench-convergence.md).
+     - ``make crossed``, bias_out at every case.
+     - bias_out converges and meets its checks at all 20 cases (make crossed on 22c1e0e).
+   * - X4
+     - make rail-ramp on 95efe3f: in the recommended order (VCC first) BUF's sinks reach 1.893 V
+       VCE at ff_hot with VCCO at 0 V, because CM held cm at 0 V and the VGA's outputs rose to VCC
+       less the pair's drop.
+     - high
+     - With VCCO down CM holds cm at 0.3 VCC, inside its settled range, not at 0 V
+       (doc/notes/cm-hold-vcco-down.md).
+     - ``make rail-ramp``; fe_cm at tt with VCCO at 0 V (cm 1.03 V) and with VCCO up (90.2 deg).
+     - BUF's sinks stay under 1.6 V in the VCC-first order (make rail-ramp on 22c1e0e). The
+       order's worst is now OUT's QR, 1.767 V at ss_cold while VCCO comes up, with no fix built
+       (doc/notes/out-reference-vcco-ramp.md), then the VGA pair at 1.654 V. Both stay in
+       signoff/pending (rail_ramp_ratings).
    * - F4
      - eye_ratio and overshoot_pct were read at 2.386 Vppd (tt) and 2.376 Vppd (ss_hot) in the
        CI run of 3af377a: the 2.4 Vppd runs stopped within 1 % and the post accepted 2 %.
@@ -359,7 +395,8 @@ sign-off run named in the README's results table.
      - Review of the new levels: a VCCO-only target railed the CM loop at low VCC with high VCCO,
        and with VCCO at 0 V drove the VGA's sinks to their limit.
      - high
-     - The mixed target (F1). With VCCO down, an NMOS released at 0.3 VCCO holds cm at 0 V.
+     - The mixed target (F1). With VCCO down, an NMOS released at 0.3 VCCO holds cm at 0 V
+       (0.3 VCC since X4).
      - fe_cm at ss, 0 C, VCC 3.135 V, VCCO 5.25 V, and at tt with VCCO 0 V.
      - Fixed: ecm 0.694 V with 96 degrees at the railed case (it read ecm 0.711 V against a
        0.735 V target, with no unity crossing), and cm at 23 mV with VCCO at 0 V (fe_cm,

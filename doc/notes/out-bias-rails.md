@@ -26,8 +26,9 @@ was 0.363 V, and with slow transistors and fast passives the swing stopped near 
   ss, 0 C, VCC 3.135 V, VCCO 5.25 V (fe_cm: ecm 0.711 V against 0.735 V, cm at 0.49 V, no unity
   crossing): the VGA's loads carry the pair's 7 mA a side at the least, so the collectors cannot
   rise further. With the mixed target the same case holds ecm at 0.694 V with 96 degrees. With
-  VCCO at 0 V an NMOS released by 0.3 VCCO holds cm at 23 mV, so the loop no longer drives the
-  sinks to their limit (fe_cm at tt with VCCO 0 V).
+  VCCO at 0 V an NMOS released by 0.3 VCCO held cm at 23 mV, so the loop no longer drives the
+  sinks to their limit (fe_cm at tt with VCCO 0 V). It now holds cm at 0.3 VCC
+  (cm-hold-vcco-down.md).
 - Top tap: 35 ohm from VCCO with no pull-down. Every current it carries is a fixed ratio of the
   tails, so b3 falls from VCCO in rppd as the outputs fall through Rbt. The driver's power at tt
   is 603.2 mW against 683.6 mW (power row of the CI run of fcb4c1c, schematic front end, OUT
