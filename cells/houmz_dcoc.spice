@@ -56,11 +56,11 @@ XQFN8 cfn  bn   en   gnd  npn13G2 Nx=1
 * bias, so with VCC down the emitters (and the gates behind them) stay at sp - VBE.
 * Each is split 28:78 squares, a tap at 0.736 of Ve, for the gates: they follow the outputs
 * from VCCO while MN1/2's drains hang from VCC, and on Ve itself VDS fell to 0.04 V with VCCO
-* 5.25 V and VCC 3.135 V at ff, 95 C (triode, offset-loop return 0.3). From the taps VDS is 0.43
-* V there and 0.48 to 1.30 V over the rest of the crossed grid (operating points of the loop
-* deck). 3 um wide: the tap's ratio mismatch lands on the output as a share of Ve; at 1 um it
-* took DCOC's own offset (dcoc_offset, ff_hot, 30 samples) from 1.94 to 3.93 mV sigma, at
-* 3 um with eight followers it is 2.37 mV
+* 5.25 V and VCC 3.135 V at ff, 95 C (triode, offset-loop return 0.28 to 0.80). From the taps
+* VDS is 0.43 V there and 0.48 to 1.30 V over the rest of the crossed grid (operating points of
+* the loop deck). 3 um wide: the tap's ratio mismatch lands on the output as a share of Ve; a
+* 1 um wide tap at 0.772 took DCOC's own offset (dcoc_offset, ff_hot, 30 samples) from 1.94 to
+* 3.93 mV sigma; 3 um with eight followers gives 2.37 mV
 XRNAP ep   ep2  gnd  rppd w=3u l=84u
 XRNBP ep2  gnd  gnd  rppd w=3u l=234u
 XRNAN en   en2  gnd  rppd w=3u l=84u

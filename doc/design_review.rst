@@ -289,7 +289,7 @@ sign-off run named in the README's results table.
      - With VCCO down CM holds cm at 0.3 VCC, inside its settled range, not at 0 V
        (doc/notes/cm-hold-vcco-down.md).
      - ``make rail-ramp``; fe_cm at tt with VCCO at 0 V (cm 1.03 V) and with VCCO up (90.2 deg).
-     - BUF's sinks stay under 1.6 V in the VCC-first order (make rail-ramp on 22c1e0e). The
+     - BUF's sinks reach 1.552 V at most in the VCC-first order (make rail-ramp on 22c1e0e). The
        order's worst is now OUT's QR, 1.767 V at ss_cold while VCCO comes up, with no fix built
        (doc/notes/out-reference-vcco-ramp.md), then the VGA pair at 1.654 V. Both stay in
        signoff/pending (rail_ramp_ratings).

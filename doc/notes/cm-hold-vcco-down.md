@@ -14,7 +14,8 @@ Fix (cells/houmz_cm.spice): MOFF (now 10/1 um) ties cm to a 0.3 VCC divider (rhi
 to ground. fe_cm at tt with VCCO at 0 V gives cm at 1.03 V; with VCCO up it gives 90.2 degrees,
 as before. In operation MOFF's gate is at 0 V, so MOFF is off.
 
-Result (make rail-ramp at ff_hot and ss_cold, schematic): in the VCC-first order BUF's sinks
-no longer pass 1.6 V. The order's worst HBT is now OUT's reference QR, 1.767 V at ss_cold
-while VCCO ramps over 100 us with VCC up, followed by the VGA pair at 1.654 V (ss_cold). The
-whole record is doc/rail_ramp.md.
+Result (make rail-ramp on 22c1e0e: tt, ff_hot and ss_cold, schematic): in the VCC-first order
+BUF's sinks reach 1.552 V at most (ff_hot), under the card's 1.6 V. The order's worst HBT is now
+OUT's reference QR, 1.767 V at ss_cold while VCCO ramps over 100 us with VCC up
+(out-reference-vcco-ramp.md), followed by the VGA pair at 1.654 V (ss_cold). The whole record
+is doc/rail_ramp.md.
