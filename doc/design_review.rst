@@ -2,7 +2,7 @@ HOUMZ design review
 ===================
 
 Each line is a fault found in the plan (DR1 to DR10), in the second review of the plan (S1 to
-S3), in the review of the first landing (R1 to R9), in the work since (P1, P2), in the design review of the finished driver (D1 to D4, F1 to F6), in the review of the output stage's new levels (N1 to N5), in the crossed-corner runs and the rail ramp on the present bias (X1 to X4), in the planted faults (T1), or in the documents' conditions (C1), with its
+S3), in the review of the first landing (R1 to R9), in the work since (P1, P2), in the design review of the finished driver (D1 to D4, F1 to F6), in the review of the output stage's new levels (N1 to N5), in the crossed-corner runs and the rail ramp on the present bias (X1 to X5), in the planted faults (T1), or in the documents' conditions (C1), with its
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Severity: *high* means a row or a device rating fails on a correct bench, *medium* means a
 figure is measured or judged wrongly, *low* means cost or readability. Figures name their run
@@ -271,8 +271,9 @@ sign-off run named in the README's results table.
        dcoc_rails and dcoc_port.
      - VDS 0.43 V or more over the grid. loop_pm 87.4 deg at that case and met at all 20 (make
        crossed on 22c1e0e); offset there 11.82 mV. The offset at ff_hot and ss_hot with vgc = 0
-       is 15.34 mV at most (2 of 60 samples over 15 mV, as before the fix); offset at tt 8.12 mV
-       (schematic front end, OUT extracted, 95efe3f).
+       is 15.34 mV at most (2 of 60 samples over 15 mV, as before the fix; signoff sim on 95efe3f).
+       In the CI run of e16c7c4: loop_pm 83.48 deg at worst (ss_cold), offset 9.09 mV at tt
+       (schematic front end, OUT extracted).
    * - X3
      - make crossed on 9b0b3cb: bias_out finds no operating point at ss, 0 C with VCC 3.465 V
        (three cases), so its checks there fail as not measured.
@@ -293,6 +294,17 @@ sign-off run named in the README's results table.
        order's worst is now OUT's QR, 1.767 V at ss_cold while VCCO comes up, with no fix built
        (doc/notes/out-reference-vcco-ramp.md), then the VGA pair at 1.654 V. Both stay in
        signoff/pending (rail_ramp_ratings).
+   * - X5
+     - .ci/run on 56c63bc: the vce deck's first operating point finds no solution at tt with
+       VCCO 5.25 V, so no vce row has a value there and spec ends in error.
+     - medium
+     - ngspice's search, not the circuit: with a hint on one node, or a 10 Tohm shunt on every
+       node, the same netlist converges to one point. benches/gen_vce.py writes
+       ``.option rshunt=1e13`` (0.5 pA at 5.25 V) into the deck
+       (doc/notes/vce-operating-point.md).
+     - vce bench at every corner in CI.
+     - The CI run of e16c7c4 (clean clone) converged at every corner: spec 21 of 21, with
+       vce_peak 1.457 V at worst.
    * - F4
      - eye_ratio and overshoot_pct were read at 2.386 Vppd (tt) and 2.376 Vppd (ss_hot) in the
        CI run of 3af377a: the 2.4 Vppd runs stopped within 1 % and the post accepted 2 %.

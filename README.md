@@ -41,33 +41,33 @@ driver's sign-off ends `SIGNOFF OPEN`, and every row or part that is not met or 
 stands in [signoff/pending](signoff/pending) with its reason.
 
 <!-- results:begin -->
-Figures from `signoff run signoff/houmz.toml and signoff/houmz_out.toml in .ci/run, clean clone of fcb4c1c, 2026-12-21: SIGNOFF OPEN and SIGNOFF PASS`; source: the netlist named in each row.
+Figures from `signoff run signoff/houmz.toml and signoff/houmz_out.toml in .ci/run, clean clone of e16c7c4, 2026-12-21: SIGNOFF OPEN and SIGNOFF PASS`; source: the netlist named in each row.
 
 | row | figure | limit | worst value | where | met | source |
 |---|---|---|---|---|---|---|
-| gain_1g | ac.gain_1g_db | at least 18 dB | 20.59 dB | ss_hot | yes | schematic, OUT extracted |
-| bw_3db | ac.bw_3db_ghz | at least 16 GHz | 17.12 GHz | ss_hot | yes | schematic, OUT extracted |
-| swing_p1db | p1db.swing_p1db_vppd | at least 2.4 Vppd | 3.006 Vppd | ff_hot | yes | schematic, OUT extracted |
+| gain_1g | ac.gain_1g_db | at least 18 dB | 20.58 dB | ss_hot | yes | schematic, OUT extracted |
+| bw_3db | ac.bw_3db_ghz | at least 16 GHz | 17.13 GHz | ss_hot | yes | schematic, OUT extracted |
+| swing_p1db | p1db.swing_p1db_vppd | at least 2.4 Vppd | 3.005 Vppd | ff_hot | yes | schematic, OUT extracted |
 | vce_peak | vce.vce_peak_v | at most 1.5 V | 1.457 V | ff_hot vcco=5.25 | yes | schematic, OUT extracted |
-| rlm | pam4.rlm | at least 0.92 | 0.9352  | ff_hot | yes | schematic, OUT extracted |
+| rlm | pam4.rlm | at least 0.92 | 0.9356  | ff_hot | yes | schematic, OUT extracted |
 | s11 | s11.s11_max_db | at most -10 dB | -15.94 dB | ss_hot | yes | schematic, OUT extracted |
-| loop_pm | loop.pm_deg | at least 60 deg | 84.13 deg | ss_cold | yes | schematic, OUT extracted |
+| loop_pm | loop.pm_deg | at least 60 deg | 83.48 deg | ss_cold | yes | schematic, OUT extracted |
 | cm_pm | loop.cm_pm_deg | at least 60 deg | 89.7 deg | ff_hot | yes | schematic, OUT extracted |
-| power | power.total_mw | at most 900 mW | 603.2 mW | tt | yes | schematic, OUT extracted |
-| main_tt | pam4.eye_ratio | at least 0.5 | 0.9174  | tt | yes | schematic, OUT extracted |
-| main_all | pam4.eye_ratio | at least 0.5 | 0.8523  | ss_cold | yes | schematic, OUT extracted |
-| main_mc | pam4.eye_ratio | at least 0.5 | 0.8976  | tt sample 5 | yes | schematic, OUT extracted |
-| model_gain | model.gain_err_db | at most 0.7 dB | 0.03088 dB | ff_hot | yes | model against schematic, OUT extracted |
-| offset (stretch) | offset.vos_out_mv | at most 15 mV | 9.731 mV | tt sample 13 | yes | schematic, OUT extracted |
-| rlm_prbs15 (stretch) | model.rlm_prbs15 | at least 0.95 | 0.9145  | ff_hot | no | model |
-| vce_other | vce.vce_other_v | at most 1.6 V | 1.555 V | ss_cold vcco=5.25 vdd=3.135 | yes | schematic, OUT extracted |
+| power | power.total_mw | at most 900 mW | 603.3 mW | tt | yes | schematic, OUT extracted |
+| main_tt | pam4.eye_ratio | at least 0.5 | 0.9165  | tt | yes | schematic, OUT extracted |
+| main_all | pam4.eye_ratio | at least 0.5 | 0.8515  | ss_cold | yes | schematic, OUT extracted |
+| main_mc | pam4.eye_ratio | at least 0.5 | 0.8993  | tt sample 1 | yes | schematic, OUT extracted |
+| model_gain | model.gain_err_db | at most 0.7 dB | 0.03091 dB | ff_hot | yes | model against schematic, OUT extracted |
+| offset (stretch) | offset.vos_out_mv | at most 15 mV | 9.088 mV | tt sample 20 | yes | schematic, OUT extracted |
+| rlm_prbs15 (stretch) | model.rlm_prbs15 | at least 0.95 | 0.9147  | ff_hot | no | model |
+| vce_other | vce.vce_other_v | at most 1.6 V | 1.554 V | ss_cold vcco=5.25 vdd=3.135 | yes | schematic, OUT extracted |
 | hv_vds | vce.hv_vds_max_v | at most 3.3 V | 2.735 V | ss_cold vcco=5.25 vdd=3.465 | yes | schematic, OUT extracted |
-| main_lo | pam4_lo.eye_ratio | at least 0.5 | 0.6949  | ss_hot | yes | schematic, OUT extracted |
-| rlm_lo | pam4_lo.rlm | at least 0.92 | 0.9388  | ff_hot | yes | schematic, OUT extracted |
+| main_lo | pam4_lo.eye_ratio | at least 0.5 | 0.6937  | ss_hot | yes | schematic, OUT extracted |
+| rlm_lo | pam4_lo.rlm | at least 0.92 | 0.9395  | ff_hot | yes | schematic, OUT extracted |
 | vce_min_out | vce.vce_min_out_v | at least 0.52 V | 0.5252 V | ss_cold vcco=4.75 vdd=3.465 | yes | schematic, OUT extracted |
 | vce_peak_vcc | vce.vce_peak_v | at most 1.5 V | 1.465 V | ff_cold vcco=5.25 vdd=3.135 | yes | schematic, OUT extracted |
-| overshoot | pam4.overshoot_pct | at most 15 % | 6.165 % | ss_hot | yes | schematic, OUT extracted |
-| overshoot_lo | pam4_lo.overshoot_pct | at most 15 % | 9.609 % | ss_hot | yes | schematic, OUT extracted |
+| overshoot | pam4.overshoot_pct | at most 15 % | 6.133 % | ss_hot | yes | schematic, OUT extracted |
+| overshoot_lo | pam4_lo.overshoot_pct | at most 15 % | 9.606 % | ss_hot | yes | schematic, OUT extracted |
 | out_gain_1g | out_gain.gain_1g_db | at least 11.5 dB | 11.98 dB | ss_hot | yes | OUT extracted |
 <!-- results:end -->
 
@@ -88,7 +88,7 @@ table (python/houmz_plot.py).
 ![The drawn output stage](doc/houmz_out_layout.png)
 
 The output stage as drawn by layout/houmz_out.py (`make layout-png`): 308.2 x 222.8 um, 68,667
-um2 as the script prints it in the CI run of fcb4c1c, the same as houmz_out.area_um2 of that
+um2 as the script prints it in the CI run of e16c7c4, the same as houmz_out.area_um2 of that
 run's `signoff run signoff/houmz_out.toml`. The
 two stacks sit at the top with the common-centroid bottom pair (ABBA ABBA, a shorted dummy at
 each end) between them and the output-lift PMOS above them. Under the bottom pair, RE is drawn
@@ -115,26 +115,26 @@ signoff before it runs `make test`; it prints signoff/pending before and after.
 ## CI cost
 
 <!-- citime:begin -->
-The whole of .ci/run took 3017 s on 8 cores (run of fcb4c1c on a clean clone, 2026-12-21), over
+The whole of .ci/run took 2567 s on 8 cores (run of e16c7c4 on a clean clone, 2026-12-21), over
 the 30-minute aim. Against the run of 3af377a (1770 s) it makes 91 runs instead of 76: the vce
-rows now run at both ends of VCC and VCCO (25 runs), and pam4's 2.4 Vppd swing takes at least
-two transients so that its eye is read at exactly 2.4 Vppd. p1db runs at 2 ps steps, which gives
+rows run at both ends of VCC and VCCO (25 runs), and pam4's 2.4 Vppd swing takes at least two
+transients so that its eye is read at exactly 2.4 Vppd. p1db runs at 2 ps steps, which gives
 the same 1 dB point in half the time. Each deck bench's runs and summed minutes in the driver's
 run (one ngspice thread a run, python/bench_times.py; the model bench is a command and is not in
 this list):
 
 ```
 bench      runs  minutes  longest run
-ac            5      0.7  ff_hot 11 s
-loop          5      1.9  ff_cold 27 s
-offset       30      1.5  tt_sample_6 4 s
-p1db          5     26.2  ss_hot 346 s
-pam4         10     70.2  ff_hot 496 s
-pam4_lo       5     47.9  ff_hot 641 s
-power         1      1.3  tt 77 s
-s11           5      0.6  ss_hot 10 s
-vce          25     61.6  ff_hot_vcco_5.25_vdd_3.135 220 s
-all          91    211.9
+ac            5      0.5  ss_hot 7 s
+loop          5      1.6  ff_hot 26 s
+offset       30      1.4  tt_sample_18 4 s
+p1db          5     25.9  ss_hot 334 s
+pam4         10     65.6  ff_hot 467 s
+pam4_lo       5     35.7  ff_hot 502 s
+power         1      1.2  tt 73 s
+s11           5      0.5  ss_hot 8 s
+vce          25     49.5  ff_hot_vcco_5.25_vdd_3.465 156 s
+all          91    181.8
 ```
 <!-- citime:end -->
 
