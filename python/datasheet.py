@@ -54,17 +54,28 @@ def order_of(path):
     raise DatasheetError(f"{path} has no 'Recommended order:' line")
 
 
+def record_commits(path):
+    """The commits a rail-ramp record's runs name, and whether all of them are of the earlier bias."""
+    commits = sorted(set(re.findall(r"on commit ([0-9a-f]{7,40})", open(path).read())))
+    return commits, bool(commits) and all(c in EARLIER_BIAS for c in commits)
+
+
+def rail_order_source(path):
+    """The rail-order row's source cell: what the record rests on and what no run gives."""
+    return EARLIER_BIAS_SOURCE if record_commits(path)[1] else RAIL_ORDER_SOURCE
+
+
 def rail_order_text(path):
     """The rail-order row: the record's order and figures, the ramps and commits they come from,
     and what the record does not hold."""
     text = open(path).read()
     ramps = re.search(r"runs with ramps of (\d+ \w+) and of (\d+ \w+)", text)
-    commits = sorted(set(re.findall(r"on commit ([0-9a-f]{7,40})", text)))
+    commits, earlier = record_commits(path)
     if not ramps or not commits:
         raise DatasheetError(f"{path} names no ramp times or no commit")
     where = f"doc/rail_ramp.md: {ramps.group(1)} and {ramps.group(2)} ramps on {' and '.join(commits)}"
     words = f"{order_of(path)} ({where}"
-    if all(c in EARLIER_BIAS for c in commits):
+    if earlier:
         words += (", whose bias precedes OUT's present taps and ecm's present target). On the present bias the "
                   "recommended order also takes an HBT past the card's 1.6 V")
     else:
@@ -338,7 +349,7 @@ def document(run, run_out, run_name, plots):
     docs = {name: os.path.exists(os.path.join(ROOT, "doc", f"{name}.md"))
             for name in ("rail_ramp", "junction_temperature")}
     rail_order = rail_order_text(os.path.join(ROOT, "doc", "rail_ramp.md")) if docs["rail_ramp"] else None
-    rail_source = EARLIER_BIAS_SOURCE if rail_order and "precedes OUT's present taps" in rail_order else RAIL_ORDER_SOURCE
+    rail_source = rail_order_source(os.path.join(ROOT, "doc", "rail_ramp.md")) if docs["rail_ramp"] else None
     loop_words, loop_missed, crossed_commit = crossed_loop()
     centred = ("keep the output centred, except where the offset loop's row under operating conditions says "
                "otherwise" if loop_missed else

@@ -113,9 +113,11 @@ def test_rail_order_names_ramps_bias_and_fast_ramps(tmp_path):
     text = datasheet.rail_order_text(str(record))
     assert "1 us and 100 us ramps on " + datasheet.EARLIER_BIAS[0] in text
     assert "precedes OUT's present taps" in text and text.endswith(datasheet.FAST_RAMPS)
+    assert datasheet.rail_order_source(str(record)) == datasheet.EARLIER_BIAS_SOURCE
     record.write_text(RECORD.format(c="0123abc"))
     text = datasheet.rail_order_text(str(record))
     assert "precedes" not in text and "0123abc" in text and text.endswith(datasheet.FAST_RAMPS)
+    assert datasheet.rail_order_source(str(record)) == datasheet.RAIL_ORDER_SOURCE
     record.write_text(RECORD.format(c="0123abc").replace("ramps of 1 us and of 100 us", "ramps"))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.rail_order_text(str(record))
