@@ -143,7 +143,7 @@ def deck_text():
 .include tests/cases/steps_pam4_pwl.inc
 * 10 Tohm from every node to ground (0.5 pA at 5.25 V): without it the first operating point
 * found no solution at tt with VCCO 5.25 V on 56c63bc, while the same netlist converged to one
-* point with a hint on any one node (doc/notes/vce-operating-point.md)
+* point with a nodeset on cm alone (doc/notes/vce-operating-point.md)
 .option rshunt=1e13
 .control
 set num_threads=1

@@ -49,7 +49,7 @@ XCI cm gnd cap_cmim w=32.3u l=32.3u
 * cm until VCCO passes about 2 V. goff is 0.7 VCC at most, which keeps MI's VDS under 2.5 V.
 * MOFF holds cm at chold, 0.3 VCC, inside cm's settled 0.21 to 0.44 VCC over the crossed grid: at
 * 0 V the VGA's sinks were off, its outputs rose to VCC less the pair's drop, and BUF's sinks
-* reached 1.893 V in a VCC ramp with VCCO at 0 V (ff_hot, make rail-ramp). 50 uA divider, 14 kohm
+* reached 1.893 V in a VCC ramp with VCCO at 0 V (ff_hot, make rail-ramp on 95efe3f). 50 uA divider, 14 kohm
 * behind it against the amplifier's 10 uA; MOFF 10/1 um to pass it (fe_cm at tt, VCCO 0 V: cm
 * 1.03 V). In operation goff is at 0 V and MOFF is off, with cm and chold both near 1 V
 XRU1 vcc goff gnd rhigh w=0.5u l=36.8u

@@ -298,7 +298,7 @@ sign-off run named in the README's results table.
      - .ci/run on 56c63bc: the vce deck's first operating point finds no solution at tt with
        VCCO 5.25 V, so no vce row has a value there and spec ends in error.
      - medium
-     - ngspice's search, not the circuit: with a hint on one node, or a 10 Tohm shunt on every
+     - ngspice's search, not the circuit: with a nodeset on cm, or a 10 Tohm shunt on every
        node, the same netlist converges to one point. benches/gen_vce.py writes
        ``.option rshunt=1e13`` (0.5 pA at 5.25 V) into the deck
        (doc/notes/vce-operating-point.md).

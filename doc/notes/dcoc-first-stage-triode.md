@@ -5,7 +5,8 @@ loop's return at 1 Hz was 0.28 to 0.80, so loop_pm printed 0. The offset bench t
 205 mV (30 samples, 25 over 15 mV).
 
 Cause: MN1/2's gates sat on the followers' emitters, an output level less a VBE, so they rose
-with VCCO, while the drains hang 1 V under VCC. Operating points of the loop deck at that case:
+with VCCO, while the drains hang 1 V under VCC. Operating points of the loop deck on 1f19ffe's
+netlists (front end schematic, OUT extracted) at that case:
 gate 3.36 V, common source 2.18 V, drains 2.22 V, so VDS was 0.04 V. Over the whole grid VDS
 ran from 0.04 V to 1.01 V. With VCCO at 5.25 V and VCC at 3.135 V it was 0.04 to 0.24 V.
 

@@ -6,8 +6,9 @@ reference QR reaches 1.767 V VCE at ss_cold while VCCO ramps over 100 us with VC
 order's worst HBT. The VGA pair follows at 1.654 V (ss_cold, VCC ramping with VCCO at 0 V).
 That one has four attempts in front-end-rail-ramp.md.
 
-Cause, from a DC sweep of VCCO with VCC up (operating points of the loop deck's driver, VCCO
-from 4.75 V down to 1.5 V in 0.125 V steps):
+Cause, from a DC sweep of VCCO with VCC up (the loop deck's driver on 22c1e0e's netlists, front
+end schematic and OUT extracted, VCCO from 4.75 V down to 1.5 V in 0.125 V steps; not a project
+bench):
 
 - BIAS switches ib_out (1.4 mA) on when VCCO passes 2.4 to 2.7 V at ss_cold and tt (gsw at
   0.298 VCCO), and from about 1.9 V at ff_hot.
