@@ -1,6 +1,6 @@
 # DCOC: first stage in triode with VCC low and VCCO high
 
-Symptom: make crossed, g_ff_3135_5250_95 (ff, 95 C, VCC 3.135 V, VCCO 5.25 V): the offset
+Symptom: make crossed on 9b0b3cb, g_ff_3135_5250_95 (ff, 95 C, VCC 3.135 V, VCCO 5.25 V): the offset
 loop's return at 1 Hz was 0.28 to 0.80, so loop_pm printed 0. The offset bench there read
 205 mV (30 samples, 25 over 15 mV).
 
@@ -14,7 +14,8 @@ Fix (cells/houmz_dcoc.spice):
 
 - Each follower sink (27.4 kohm rppd, unchanged in total) is split 28:78 squares, and the
   low-pass takes the tap, 0.736 of the emitter. The gates are 0.7 to 0.9 V lower, so VDS
-  is now 0.43 V at the failing case and 0.43 to 1.30 V over the grid.
+  is now 0.43 V at the failing case and 0.43 to 1.30 V over the grid (operating points of the
+  loop deck with the kept sizes).
 - The tap scales the loop's signal by 0.736. The first stage is 320/1 um (from 160/1 um),
   which has more gm per current. Its loads are 12.5 kohm (from 10 kohm), so the return is
   higher than before the tap: dcoc_loop gives 34.0 at tt and 27.1 at ff_hot, against 30.0
@@ -26,7 +27,10 @@ Fix (cells/houmz_dcoc.spice):
   diode's current. With it on the tap, the drains sat at 3.08 V with VCCO at 0 V (dcoc_rails,
   tt). Now they sit at 2.12 V.
 
-Attempts, each judged by dcoc_loop and the whole driver's offset bench (30 samples):
+Attempts, each judged by dcoc_loop and the whole driver's offset bench (30 samples), run with
+`signoff sim` (front end schematic, OUT extracted). The offset at tt before the change is the CI
+run of fcb4c1c; the CI run of e16c7c4, with the kept sizes, gives 9.09 mV there (another draw
+of samples than `signoff sim`'s):
 
 | attempt | return at tt | offset tt, max control | offset ff_hot and ss_hot, vgc = 0 |
 |---|---|---|---|
