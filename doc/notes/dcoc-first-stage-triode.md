@@ -29,8 +29,8 @@ Fix (cells/houmz_dcoc.spice):
 
 Attempts, each judged by dcoc_loop and the whole driver's offset bench (30 samples), run with
 `signoff sim` (front end schematic, OUT extracted). The offset at tt before the change is the CI
-run of fcb4c1c; the CI run of e16c7c4, with the kept sizes, gives 9.09 mV there (another draw
-of samples than `signoff sim`'s):
+run of fcb4c1c. The CI run of e16c7c4, with the kept sizes and CM's hold of 22c1e0e, gives
+9.09 mV there; the reason it differs from the 8.12 mV below was not looked into:
 
 | attempt | return at tt | offset tt, max control | offset ff_hot and ss_hot, vgc = 0 |
 |---|---|---|---|
